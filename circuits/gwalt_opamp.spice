@@ -1,0 +1,58 @@
+* ============================================================================
+* gwalt_opamp.spice   two-stage Miller amplifier
+* ============================================================================
+
+.subckt gwalt_opamp avdd avss inp inn out ibias
+
+* ----------------------------------------------------------------------------
+* bias
+* ----------------------------------------------------------------------------
+* 1 uA pulled from ibias by the outside sink
+xmpb  ibias ibias avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*   long L for mirror accuracy at 1 uA
+xmpm  nbias ibias avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*   1:1 copy into the nMOS diode
+xmnb  nbias nbias avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*   wide enough to keep the tail out of strong inversion
+
+* ----------------------------------------------------------------------------
+* first stage
+* ----------------------------------------------------------------------------
+xmnt  tail  nbias avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*   1 uA tail, about 0.1 V of Vds needed
+xmn1  mirror inn tail avss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+*   lvt and weak inversion for a low input common mode
+xmn2  first  inp tail avss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+*   matched to xmn1
+xmp3  mirror mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*   lvt load keeps Vsg low for a 1.3 V input at 1.7 V
+xmp4  first  mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+*   matched to xmp3
+
+* ----------------------------------------------------------------------------
+* second stage
+* ----------------------------------------------------------------------------
+xmp6  out first avdd avdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=27.48 ps=32.64
+*   12 times xmp4 for 6 uA at the load's current density
+xmn7  out nbias avss avss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=1.74 as=2.32 pd=15.48 ps=18.64
+*   6 uA sink, 6 times xmnb
+
+* ----------------------------------------------------------------------------
+* compensation
+* ----------------------------------------------------------------------------
+xrz   first zero avss sky130_fd_pr__res_high_po w=1 l=130
+*   about 45 kohm, puts the zero in the left half plane
+xcc   zero out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
+*   2 pF sets the unity-gain frequency near 1 MHz
+
+* ----------------------------------------------------------------------------
+* wire loads
+* ----------------------------------------------------------------------------
+cw_tail   tail   avss 3f
+cw_mirror mirror avss 3f
+cw_first  first  avss 5f
+cw_zero   zero   avss 3f
+cw_nbias  nbias  avss 5f
+cw_out    out    avss 10f
+
+.ends gwalt_opamp

@@ -1,0 +1,91 @@
+* ============================================================================
+* gwalt_refn.spice   nMOS threshold reference, Vthn0
+* ============================================================================
+
+.subckt gwalt_refn avdd avss vrefn ibias_sum ibias_ldo
+
+* ----------------------------------------------------------------------------
+* current cell
+* ----------------------------------------------------------------------------
+xmp1 ng pg avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ mirror unit, long L for output resistance
+xmp2 pg pg avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ mirror unit, diode
+xmn1_1 ng ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ K1, subthreshold
+xmn1_2 ng ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_1 pg ng nr avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ K2, subthreshold
+xmn2_2 pg ng nr avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_3 pg ng nr avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_4 pg ng nr avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_5 pg ng nr avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_6 pg ng nr avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_7 pg ng nr avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_8 pg ng nr avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_9 pg ng nr avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_10 pg ng nr avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_11 pg ng nr avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_12 pg ng nr avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_13 pg ng nr avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_14 pg ng nr avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_15 pg ng nr avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn2_16 pg ng nr avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmr1 nr vrefn avss avss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=11 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ linear-region resistor, sets Ip
+
+* ----------------------------------------------------------------------------
+* diode and pairs
+* ----------------------------------------------------------------------------
+xmp4_1 na pg avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ I4 source
+xmp4_2 na pg avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp4_3 na pg avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp4_4 na pg avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn4 na na avss avss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ sensing device, same W/L as the threshold test
+xmn3 avdd na ns1 avss sky130_fd_pr__nfet_01v8_lvt w=448 l=1.2 nf=56 ad=64.96 as=67.28 pd=240.24 ps=264.82 $ K3
+xmn6 nb nb ns1 avss sky130_fd_pr__nfet_01v8_lvt w=8 l=1.2 ad=2.32 as=2.32 pd=16.58 ps=16.58  $ K6
+xmp6 nb pg avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58     $ I6 source
+xmt1_1 ns1 ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ tail 1
+xmt1_2 ns1 ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt1_3 ns1 ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn5 avdd nb ns2 avss sky130_fd_pr__nfet_01v8_lvt w=448 l=1.2 nf=56 ad=64.96 as=67.28 pd=240.24 ps=264.82 $ K5
+xmn7 vrefn vrefn ns2 avss sky130_fd_pr__nfet_01v8_lvt w=8 l=1.2 ad=2.32 as=2.32 pd=16.58 ps=16.58 $ K7
+xmp7 vrefn pg avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ I7 source
+xmt2_1 ns2 ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ tail 2
+xmt2_2 ns2 ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmt2_3 ns2 ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* bias sinks
+* ----------------------------------------------------------------------------
+xms1_1 ibias_sum ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA
+xms1_2 ibias_sum ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms1_3 ibias_sum ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms1_4 ibias_sum ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms1_5 ibias_sum ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms1_6 ibias_sum ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms2_1 ibias_ldo ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58 $ 1 uA
+xms2_2 ibias_ldo ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms2_3 ibias_ldo ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms2_4 ibias_ldo ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms2_5 ibias_ldo ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xms2_6 ibias_ldo ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* start-up
+* ----------------------------------------------------------------------------
+xmu1 nu avss avdd avdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
+xmu2 nx avss nu avdd sky130_fd_pr__pfet_01v8 w=0.42 l=15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ weak pull-up
+xmu3_1 nx ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58   $ sense, 2 Ip against the pull-up
+xmu3_2 nx ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3_3 nx ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu3_4 nx ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmu4 pg nx ng avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ kick, off once ng rises
+
+* ----------------------------------------------------------------------------
+* wire loads
+* ----------------------------------------------------------------------------
+cw_pg pg avss 10f
+cw_ng ng avss 10f
+cw_na na avss 5f
+cw_nb nb avss 5f
+cw_ns1 ns1 avss 5f
+cw_ns2 ns2 avss 5f
+cw_vrefn vrefn avss 20f
+cw_nx nx avss 5f
+.ends

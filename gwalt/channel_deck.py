@@ -1,0 +1,77 @@
+# ============================================================================
+# channel_deck.py   whole-channel decks for the command benches
+# ============================================================================
+"""Decks of the whole channel in its harness, for benches run from Python."""
+
+import os
+
+from gwalt import spice
+
+PARENTS = ("benches/gwalt_harness.spice", "circuits/gwalt_summer.spice",
+           "circuits/gwalt_core.spice")
+TOP = "circuits/gwalt_top.spice"
+SUMMER_OUTPUT = "code4 code3 code2 code1 code0 vset mon_refn"
+
+
+def held_top(vset):
+    """gwalt_top with the summer's output cut and vset held through its own RC.
+
+    This is the uncompensated reference case of the spread bench: the rail no
+    longer follows the references, and the regulator sees the same source
+    impedance as from the summer.
+    """
+    with open(os.path.join(spice.ROOT, TOP)) as handle:
+        text = handle.read()
+    if text.count(SUMMER_OUTPUT) != 1:
+        raise spice.SpiceError("cannot find the summer's output in %s" % TOP)
+    text = text.replace(SUMMER_OUTPUT, SUMMER_OUTPUT.replace(" vset ", " vset_free "))
+    hold = ("vhold vset_hold avss %.6f\nrhold vset_hold vset 200k\nchold vset avss 8p\n"
+            ".ends gwalt_top" % vset)
+    if text.count(".ends gwalt_top") != 1:
+        raise spice.SpiceError("cannot find the end of gwalt_top in %s" % TOP)
+    return text.replace(".ends gwalt_top", hold)
+
+
+def deck(header, netlist, control, bits=(1, 0, 0, 0, 0), top_text=None, extra=""):
+    """A deck of the channel at 1.8 V and the header's own models."""
+    lines = ["GWALT channel run", header.rstrip(), ".include %s" % netlist]
+    lines += [spice.include(path) for path in PARENTS]
+    lines.append(top_text if top_text else spice.include(TOP))
+    lines.append(spice.include("benches/nodeset.inc"))
+    lines += [
+        "vsupply  supply  0 {vdd}",
+        "vdsupply dsupply 0 {dvdd}",
+        "iphoto   supply  anode dc 0 ac 1",
+        "xh supply dsupply avdd anode out ref mon_refn mon_refp mon_rail mon_avdd gwalt_harness "
+        + " ".join("bit%d=%d" % (4 - index, bit) for index, bit in enumerate(bits)),
+        extra,
+        ".control",
+        "set num_threads=1",
+        "op",
+        "let vrefn = v(xh.xtop.vrefn)",
+        "let vsgp = v(avdd) - v(xh.xtop.vrefp)",
+        "let vrail = v(xh.xtop.vrail)",
+        "let vset = v(xh.xtop.vset)",
+        "let avdd = v(avdd)",
+        "let mon_refn = v(mon_refn)",
+        "let mon_refp = v(mon_refp)",
+        "let mon_rail = v(mon_rail)",
+        "let mon_avdd = v(mon_avdd)",
+    ]
+    for name in ("vrefn", "vsgp", "vrail", "vset", "avdd", "mon_refn", "mon_refp", "mon_rail",
+                 "mon_avdd"):
+        lines.append('echo "%s = $&%s"' % (name, name))
+    lines += [control.rstrip(), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+BANDWIDTH = """
+ac dec 50 1meg 5g
+let ztdb = db(v(out) - v(ref))
+meas ac zmid find ztdb at=10meg
+let target = zmid - 3
+meas ac fbw when ztdb=$&target fall=last
+let bw_mhz = fbw / 1e6
+echo "zt_dbohm = $&zmid"
+echo "bw_mhz = $&bw_mhz"
+"""

@@ -1,0 +1,107 @@
+# ============================================================================
+# gate.py   reference windows before a bench's figures
+# ============================================================================
+"""Print a bench's figures only when the references and the rail started.
+
+A deck prints its operating readings as check_vrefn, check_vsgp (avdd - vrefp)
+and check_vrail, and each figure as gate_NAME. When every reading lies in the
+window of the process corner, the figures are printed again as NAME, which is
+the only form that the specification rows read. A dead reference therefore
+gives a row with no value, never a passing one.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+from gwalt import eye
+
+# window centres per process (V) and half widths (V)
+CENTRES = {
+    "tt": {"vrefn": 0.85, "vsgp": 0.75, "vrail": 1.35},
+    "ss": {"vrefn": 0.91, "vsgp": 0.87, "vrail": 1.53},
+    "ff": {"vrefn": 0.77, "vsgp": 0.63, "vrail": 1.15},
+    "sf": {"vrefn": 0.79, "vsgp": 0.93, "vrail": 1.46},
+    "fs": {"vrefn": 0.92, "vsgp": 0.57, "vrail": 1.23},
+}
+HALF_WIDTH = {"vrefn": 0.05, "vsgp": 0.06, "vrail": 0.08}
+CHECKS = tuple(HALF_WIDTH)
+
+LINE = re.compile(r"^\s*(check|gate)_(\w+)\s*=\s*(\S+)\s*$")
+
+
+class GateError(ValueError):
+    """The bench output cannot be gated."""
+
+
+def parse(text):
+    """Readings and gated figures from the deck's output."""
+    checks, figures = {}, {}
+    for line in text.splitlines():
+        match = LINE.match(line)
+        if not match:
+            continue
+        kind, name, raw = match.groups()
+        try:
+            value = float(raw)
+        except ValueError:
+            raise GateError("%s_%s is not a number: %r" % (kind, name, raw))
+        if not math.isfinite(value):
+            raise GateError("%s_%s is not finite" % (kind, name))
+        (checks if kind == "check" else figures)[name] = value
+    return checks, figures
+
+
+def windows_fail(checks, process):
+    """A list of the readings outside their windows; empty when all hold."""
+    if process not in CENTRES:
+        raise GateError("no windows for process %r" % process)
+    failures = []
+    for name in CHECKS:
+        if name not in checks:
+            failures.append("%s was not printed" % name)
+            continue
+        centre, half = CENTRES[process][name], HALF_WIDTH[name]
+        if abs(checks[name] - centre) > half:
+            failures.append("%s = %.4f V outside %.3f +- %.3f V" % (name, checks[name], centre, half))
+    return failures
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="gate a bench's figures on the reference windows")
+    parser.add_argument("--log", default=None, help="deck output (default: $SIGNOFF_DIR/run.log)")
+    parser.add_argument("--process", default=os.environ.get("SIGNOFF_PROCESS"))
+    parser.add_argument("--eye", default=None, help="also measure the eye of this wrdata file")
+    args = parser.parse_args(argv)
+    log = args.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
+    try:
+        with open(log) as handle:
+            checks, figures = parse(handle.read())
+        failures = windows_fail(checks, args.process)
+        if args.eye:
+            path = args.eye if os.path.isabs(args.eye) else os.path.join(os.path.dirname(log), args.eye)
+            times, values = eye.read_waveform(path)
+            bits = eye.prbs.prbs7(eye.prbs.LENGTH * 2)
+            value, delay = eye.opening(times, values, bits, 5e-9, eye.prbs.BIT_PERIOD,
+                                       polarity=-1, first=eye.prbs.LENGTH)
+            figures["eye_mv"] = value * 1e3
+            figures["eye_delay_ps"] = delay * 1e12
+    except (OSError, GateError, eye.EyeError) as error:
+        print("gate: %s" % error, file=sys.stderr)
+        return 1
+    if not figures:
+        print("gate: the deck printed no gate_ figure", file=sys.stderr)
+        return 1
+    if failures:
+        for failure in failures:
+            print("gate: window: %s" % failure)
+        return 1
+    for name, value in sorted(figures.items()):
+        print("%s = %.6g" % (name, value))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

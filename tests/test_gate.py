@@ -1,0 +1,80 @@
+# ============================================================================
+# test_gate.py   reference windows before figures
+# ============================================================================
+import numpy
+import pytest
+
+from gwalt import gate, prbs
+
+TT = gate.CENTRES["tt"]
+
+
+def log_text(vrefn=TT["vrefn"], vsgp=TT["vsgp"], vrail=TT["vrail"], extra=""):
+    return ("check_vrefn = %g\ncheck_vsgp = %g\ncheck_vrail = %g\ngate_zt_dbohm = 60.1\n%s"
+            % (vrefn, vsgp, vrail, extra))
+
+
+def run(tmp_path, capsys, text, process="tt", *more):
+    path = tmp_path / "run.log"
+    path.write_text(text)
+    code = gate.main(["--log", str(path), "--process", process, *more])
+    return code, capsys.readouterr().out
+
+
+def test_started_references_pass_the_figures(tmp_path, capsys):
+    code, out = run(tmp_path, capsys, log_text())
+    assert code == 0
+    assert "zt_dbohm = 60.1" in out.splitlines()
+
+
+def test_dead_nmos_reference_withholds_the_figures(tmp_path, capsys):
+    code, out = run(tmp_path, capsys, log_text(vrefn=0.002))
+    assert code == 1
+    assert "zt_dbohm" not in out.replace("gate_", "")
+
+
+@pytest.mark.parametrize("name", ["vrefn", "vsgp", "vrail"])
+def test_each_reading_just_outside_fails_both_sides(tmp_path, capsys, name):
+    for sign in (1, -1):
+        values = dict(TT)
+        values[name] += sign * (gate.HALF_WIDTH[name] + 0.005)
+        code, _ = run(tmp_path, capsys, log_text(**values))
+        assert code == 1
+
+
+def test_windows_follow_the_process(tmp_path, capsys):
+    ss = gate.CENTRES["ss"]
+    assert run(tmp_path, capsys, log_text(**ss), "ss")[0] == 0
+    assert run(tmp_path, capsys, log_text(**ss), "ff")[0] == 1
+
+
+def test_missing_reading_fails(tmp_path, capsys):
+    text = "\n".join(line for line in log_text().splitlines() if "vrail" not in line)
+    assert run(tmp_path, capsys, text)[0] == 1
+
+
+def test_garbled_reading_fails(tmp_path, capsys):
+    assert run(tmp_path, capsys, log_text().replace("check_vsgp = 0.75", "check_vsgp = nan"))[0] == 1
+    assert run(tmp_path, capsys, log_text().replace("check_vsgp = 0.75", "check_vsgp = ?"))[0] == 1
+
+
+def test_unknown_process_fails(tmp_path, capsys):
+    assert run(tmp_path, capsys, log_text(), "nokit")[0] == 1
+
+
+def test_missing_log_fails(tmp_path, capsys):
+    assert gate.main(["--log", str(tmp_path / "absent.log"), "--process", "tt"]) == 1
+
+
+def test_eye_is_gated_with_the_rest(tmp_path, capsys):
+    bits = prbs.prbs7(254)
+    times = numpy.arange(0, 5e-9 + 256 * prbs.BIT_PERIOD, prbs.BIT_PERIOD / 32)
+    points = prbs.pwl_points(bits, -0.04, 0.04)
+    values = numpy.interp(times, *zip(*points))
+    numpy.savetxt(tmp_path / "eye.txt", numpy.column_stack([times, values]))
+    code, out = run(tmp_path, capsys, log_text(), "tt", "--eye", "eye.txt")
+    assert code == 0
+    line = [text for text in out.splitlines() if text.startswith("eye_mv")][0]
+    assert float(line.split("=")[1]) == pytest.approx(80.0, abs=1.0)
+    code, out = run(tmp_path, capsys, log_text(vrefn=0.0), "tt", "--eye", "eye.txt")
+    assert code == 1 and "eye_mv" not in out
