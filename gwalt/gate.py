@@ -69,11 +69,26 @@ def windows_fail(checks, process):
     return failures
 
 
+def worst(figures, name):
+    """figures with NAME set to the least of every NAME_<loop> figure."""
+    prefix = name + "_"
+    values = [value for key, value in figures.items() if key.startswith(prefix)]
+    if not values:
+        raise GateError("no %s_ figure was printed" % name)
+    result = dict(figures)
+    result[name] = min(values)
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="gate a bench's figures on the reference windows")
     parser.add_argument("--log", default=None, help="deck output (default: $SIGNOFF_DIR/run.log)")
     parser.add_argument("--process", default=os.environ.get("SIGNOFF_PROCESS"))
     parser.add_argument("--eye", default=None, help="also measure the eye of this wrdata file")
+    parser.add_argument("--worst", action="append", default=[],
+                        help="print NAME as the least of the NAME_<loop> figures")
+    parser.add_argument("--gain-floor", type=float, default=None,
+                        help="withhold pm_deg where loop_gain_db lies below this, in dB")
     args = parser.parse_args(argv)
     log = args.log or os.path.join(os.environ.get("SIGNOFF_DIR", "."), "run.log")
     try:
@@ -88,6 +103,15 @@ def main(argv=None):
                                        polarity=-1, first=eye.prbs.LENGTH)
             figures["eye_mv"] = value * 1e3
             figures["eye_delay_ps"] = delay * 1e12
+        for name in args.worst:
+            figures = worst(figures, name)
+        if args.gain_floor is not None:
+            if "loop_gain_db" not in figures:
+                raise GateError("no loop_gain_db figure to hold against %.0f dB" % args.gain_floor)
+            if figures["loop_gain_db"] < args.gain_floor:
+                figures.pop("pm_deg", None)
+                print("gate: loop gain %.1f dB below %.0f dB, phase margin withheld"
+                      % (figures["loop_gain_db"], args.gain_floor))
     except (OSError, GateError, eye.EyeError) as error:
         print("gate: %s" % error, file=sys.stderr)
         return 1

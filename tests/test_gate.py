@@ -78,3 +78,33 @@ def test_eye_is_gated_with_the_rest(tmp_path, capsys):
     assert float(line.split("=")[1]) == pytest.approx(80.0, abs=1.0)
     code, out = run(tmp_path, capsys, log_text(vrefn=0.0), "tt", "--eye", "eye.txt")
     assert code == 1 and "eye_mv" not in out
+
+
+LOOPS = ("gate_loop_gain_db_loop1 = 52\ngate_pm_deg_loop1 = %g\n"
+         "gate_loop_gain_db_loop2 = %g\ngate_pm_deg_loop2 = %g\n")
+
+
+def figure(out, name):
+    lines = [text for text in out.splitlines() if text.startswith(name + " =")]
+    return float(lines[0].split("=")[1]) if lines else None
+
+
+@pytest.mark.parametrize("first, second", [(71.0, 48.0), (48.0, 71.0)])
+def test_worst_loop_is_taken_in_either_order(tmp_path, capsys, first, second):
+    code, out = run(tmp_path, capsys, log_text(extra=LOOPS % (first, 45, second)), "tt",
+                    "--worst", "pm_deg", "--worst", "loop_gain_db", "--gain-floor", "30")
+    assert code == 0
+    assert figure(out, "pm_deg") == 48.0
+    assert figure(out, "loop_gain_db") == 45.0
+
+
+def test_low_loop_gain_withholds_the_phase_margin(tmp_path, capsys):
+    code, out = run(tmp_path, capsys, log_text(extra=LOOPS % (70, 24, 65)), "tt",
+                    "--worst", "pm_deg", "--worst", "loop_gain_db", "--gain-floor", "30")
+    assert figure(out, "pm_deg") is None
+    assert figure(out, "loop_gain_db") == 24.0
+
+
+def test_worst_of_nothing_fails(tmp_path, capsys):
+    code, _ = run(tmp_path, capsys, log_text(), "tt", "--worst", "pm_deg")
+    assert code == 1
