@@ -11,21 +11,15 @@ gives a row with no value, never a passing one.
 """
 
 import argparse
+import json
 import math
 import os
 import re
 import sys
 
-from gwalt import eye
+from gwalt import eye, law as lawmodule
 
-# window centres per process (V) and half widths (V)
-CENTRES = {
-    "tt": {"vrefn": 0.85, "vsgp": 0.75, "vrail": 1.35},
-    "ss": {"vrefn": 0.91, "vsgp": 0.87, "vrail": 1.53},
-    "ff": {"vrefn": 0.77, "vsgp": 0.63, "vrail": 1.15},
-    "sf": {"vrefn": 0.79, "vsgp": 0.93, "vrail": 1.46},
-    "fs": {"vrefn": 0.92, "vsgp": 0.57, "vrail": 1.23},
-}
+# half widths of the windows (V), about the readings that the law was fitted on
 HALF_WIDTH = {"vrefn": 0.05, "vsgp": 0.06, "vrail": 0.08}
 CHECKS = tuple(HALF_WIDTH)
 
@@ -54,16 +48,27 @@ def parse(text):
     return checks, figures
 
 
-def windows_fail(checks, process):
+def centres(path=lawmodule.LAW_FILE):
+    """Window centres per process: the fitted readings and the law's rail on them."""
+    with open(path) as handle:
+        readings = json.load(handle)["readings"]
+    law = lawmodule.load(path)
+    return {process: {"vrefn": value["vrefn"], "vsgp": value["vsgp"],
+                      "vrail": law.rail(value["vrefn"], value["vsgp"])}
+            for process, value in readings.items()}
+
+
+def windows_fail(checks, process, table=None):
     """A list of the readings outside their windows; empty when all hold."""
-    if process not in CENTRES:
+    table = table or centres()
+    if process not in table:
         raise GateError("no windows for process %r" % process)
     failures = []
     for name in CHECKS:
         if name not in checks:
             failures.append("%s was not printed" % name)
             continue
-        centre, half = CENTRES[process][name], HALF_WIDTH[name]
+        centre, half = table[process][name], HALF_WIDTH[name]
         if abs(checks[name] - centre) > half:
             failures.append("%s = %.4f V outside %.3f +- %.3f V" % (name, checks[name], centre, half))
     return failures
@@ -112,7 +117,7 @@ def main(argv=None):
                 figures.pop("pm_deg", None)
                 print("gate: loop gain %.1f dB below %.0f dB, phase margin withheld"
                       % (figures["loop_gain_db"], args.gain_floor))
-    except (OSError, GateError, eye.EyeError) as error:
+    except (OSError, KeyError, ValueError, GateError, eye.EyeError) as error:
         print("gate: %s" % error, file=sys.stderr)
         return 1
     if not figures:

@@ -6,7 +6,7 @@ import pytest
 
 from gwalt import gate, prbs
 
-TT = gate.CENTRES["tt"]
+TT = gate.centres()["tt"]
 
 
 def log_text(vrefn=TT["vrefn"], vsgp=TT["vsgp"], vrail=TT["vrail"], extra=""):
@@ -43,7 +43,7 @@ def test_each_reading_just_outside_fails_both_sides(tmp_path, capsys, name):
 
 
 def test_windows_follow_the_process(tmp_path, capsys):
-    ss = gate.CENTRES["ss"]
+    ss = gate.centres()["ss"]
     assert run(tmp_path, capsys, log_text(**ss), "ss")[0] == 0
     assert run(tmp_path, capsys, log_text(**ss), "ff")[0] == 1
 
@@ -54,8 +54,8 @@ def test_missing_reading_fails(tmp_path, capsys):
 
 
 def test_garbled_reading_fails(tmp_path, capsys):
-    assert run(tmp_path, capsys, log_text().replace("check_vsgp = 0.75", "check_vsgp = nan"))[0] == 1
-    assert run(tmp_path, capsys, log_text().replace("check_vsgp = 0.75", "check_vsgp = ?"))[0] == 1
+    assert run(tmp_path, capsys, log_text().replace("check_vsgp = %g" % TT["vsgp"], "check_vsgp = nan"))[0] == 1
+    assert run(tmp_path, capsys, log_text().replace("check_vsgp = %g" % TT["vsgp"], "check_vsgp = ?"))[0] == 1
 
 
 def test_unknown_process_fails(tmp_path, capsys):
