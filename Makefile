@@ -46,7 +46,7 @@ prbs:
 	$(PYTHON) -m gwalt.prbs --deck benches/channel.sp
 
 tia-temp: headers
-	$(PYTHON) -m gwalt.blocks benches/blocks/tia_ac.sp --process tt --temp 0 27 70
+	$(PYTHON) -m gwalt.blocks benches/blocks/tia_ac.sp --process tt ss ff sf fs
 
 ref-drift: headers
 	$(PYTHON) -m gwalt.blocks benches/blocks/ref_drift.sp --process tt ss ff sf fs

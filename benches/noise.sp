@@ -24,14 +24,14 @@ echo "check_vsgp = $&check_vsgp"
 echo "check_vrail = $&check_vrail"
 
 ac lin 1 10meg 10meg
-let ztmid = abs(v(out) - v(ref))
-let zt = ztmid[0]
+let zt = abs(v(out) - v(ref))
+set ztmid = $&zt
 
 * The integral starts at 1 MHz, below which the replica filter and the
 * regulator shape the noise and the data carries little energy.
 noise v(out,ref) iphoto dec 20 1meg 500meg
 setplot noise2
-let in_rms_ua = onoise_total / zt * 1e6
+let in_rms_ua = onoise_total / $ztmid * 1e6
 echo "gate_in_rms_ua = $&in_rms_ua"
 .endc
 .end

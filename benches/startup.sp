@@ -27,8 +27,8 @@ echo "check_vsgp = $&check_vsgp"
 echo "check_vrail = $&check_vrail"
 
 * last exit from the 1% band, counted from t = 0
-let outside_n = abs(vrefn - check_vrefn) > 0.01 * check_vrefn
-let outside_p = abs(vsgp - check_vsgp) > 0.01 * check_vsgp
+let outside_n = abs(vrefn - check_vrefn) gt 0.01 * check_vrefn
+let outside_p = abs(vsgp - check_vsgp) gt 0.01 * check_vsgp
 let settle_n = vecmax(outside_n * time) * 1e6
 let settle_p = vecmax(outside_p * time) * 1e6
 echo "gate_settle_n_us = $&settle_n"
@@ -43,5 +43,6 @@ let isupply = iavg * 1000
 let ripple = outpp * 1000
 echo "gate_isupply_ma = $&isupply"
 echo "gate_out_ripple_mv = $&ripple"
+wrdata startup.txt vrefn vsgp v(xh.xtop.vrail)
 .endc
 .end

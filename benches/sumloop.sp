@@ -45,6 +45,9 @@ iinj3 0 out3 dc 0 ac 0
 iinj4 0 out4 dc 0 ac 0
 
 .nodeset v(xrefn.pg)=1.18 v(xrefn.ng)=0.48 v(vrefn)=0.89
+.nodeset v(xrefp.pg)={vdd-0.37} v(xrefp.ng)=0.46 v(xrefp.nc)=0.55 v(xrefp.pc)={vdd-1.12}
+.nodeset v(xrefp.na)={vdd-0.33} v(xrefp.nb1)={vdd-0.53} v(xrefp.nb2)={vdd-0.71} v(xrefp.nb3)={vdd-0.88}
+.nodeset v(xrefp.nx)=0.01 v(xrefp.ny)={vdd-0.02} v(vrefp)={vdd-1.04}
 
 .control
 set num_threads=1

@@ -4,12 +4,15 @@
 """Decks of the whole channel in its harness, for benches run from Python."""
 
 import os
+import re
 
 from gwalt import spice
 
 PARENTS = ("benches/gwalt_harness.spice", "circuits/gwalt_summer.spice",
            "circuits/gwalt_core.spice")
 TOP = "circuits/gwalt_top.spice"
+LEAVES = ("gwalt_refn", "gwalt_refp", "gwalt_opamp", "gwalt_sumbias", "gwalt_sumnet",
+          "gwalt_trimbuf", "gwalt_ldo", "gwalt_tia")
 SUMMER_OUTPUT = "code4 code3 code2 code1 code0 vset mon_refn"
 
 
@@ -32,9 +35,23 @@ def held_top(vset):
     return text.replace(".ends gwalt_top", hold)
 
 
+def leaf_includes(netlist):
+    """The netlist given to the bench, then the schematic of every leaf it lacks.
+
+    A command bench is handed the netlist of its own cell only; the other
+    leaves of the channel come from their schematics in circuits/.
+    """
+    with open(netlist) as handle:
+        defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", handle.read(), re.I | re.M))
+    lines = [".include %s" % netlist]
+    lines += [spice.include("circuits/%s.spice" % cell) for cell in LEAVES
+              if cell not in {name.lower() for name in defined}]
+    return lines
+
+
 def deck(header, netlist, control, bits=(1, 0, 0, 0, 0), top_text=None, extra=""):
     """A deck of the channel at 1.8 V and the header's own models."""
-    lines = ["GWALT channel run", header.rstrip(), ".include %s" % netlist]
+    lines = ["GWALT channel run", header.rstrip()] + leaf_includes(netlist)
     lines += [spice.include(path) for path in PARENTS]
     lines.append(top_text if top_text else spice.include(TOP))
     lines.append(spice.include("benches/nodeset.inc"))

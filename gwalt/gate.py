@@ -19,8 +19,13 @@ import sys
 
 from gwalt import eye, law as lawmodule
 
-# half widths of the windows (V), about the readings that the law was fitted on
-HALF_WIDTH = {"vrefn": 0.05, "vsgp": 0.06, "vrail": 0.08}
+# Half widths of the windows (V), about the readings that the law was fitted on.
+# They hold the mismatch spread of a started part (run offset at tt, 30
+# samples: vrefn 0.860 to 0.948 V, avdd - vrefp 0.949 to 1.193 V, vrail 1.229
+# to 1.516 V), and leave out a dead reference or rail, which sits at a rail
+# of its own: vrefn near 0 or AVDD is 0.8 V out, avdd - vrefp near 0 or
+# AVDD is 0.7 V out, a dead rail near 0 or AVDD is 0.4 V out.
+HALF_WIDTH = {"vrefn": 0.12, "vsgp": 0.30, "vrail": 0.30}
 CHECKS = tuple(HALF_WIDTH)
 
 LINE = re.compile(r"^\s*(check|gate)_(\w+)\s*=\s*(\S+)\s*$")
