@@ -1,0 +1,54 @@
+# ============================================================================
+# test_dead_reference.py   offset run forced into the zero state
+# ============================================================================
+import os
+import shutil
+import subprocess
+
+
+from gwalt import corners, gate, spice
+
+PATCH = os.path.join(spice.ROOT, "tests", "cases", "dead_refn.patch")
+LEAVES = ("gwalt_refn", "gwalt_refp", "gwalt_opamp", "gwalt_sumbias", "gwalt_sumnet",
+          "gwalt_trimbuf", "gwalt_ldo", "gwalt_tia")
+
+
+def project_copy(root, patched):
+    for folder in ("circuits", "benches"):
+        shutil.copytree(os.path.join(spice.ROOT, folder), os.path.join(root, folder))
+    if patched:
+        subprocess.run(["patch", "-p1", "-s", "-i", PATCH], cwd=root, check=True)
+
+
+def offset_run(root):
+    """Run benches/offset.sp of the copy at tt and return the gate's exit code and output."""
+    with open(os.path.join(root, "benches", "offset.sp")) as handle:
+        body = handle.read().split("\n", 1)[1]
+    deck = ["GWALT offset, copy", corners.kit_header("tt").rstrip(),
+            ".temp 27", ".param vdd=1.8", ".param dvdd=1.8"]
+    deck += [".include circuits/%s.spice" % cell for cell in LEAVES]
+    path = os.path.join(root, "offset.sp")
+    with open(path, "w") as handle:
+        handle.write("\n".join(deck) + "\n" + body)
+    result = subprocess.run(["ngspice", "-b", path], cwd=root, capture_output=True, text=True)
+    log = os.path.join(root, "run.log")
+    with open(log, "w") as handle:
+        handle.write(result.stdout)
+    if result.returncode != 0:
+        return None, result.stdout
+    return gate.main(["--log", log, "--process", "tt"]), result.stdout
+
+
+def test_started_copy_prints_the_offset(tmp_path, capsys):
+    project_copy(str(tmp_path), patched=False)
+    code, _ = offset_run(str(tmp_path))
+    assert code == 0
+    assert any(line.startswith("offset_mv = ") for line in capsys.readouterr().out.splitlines())
+
+
+def test_dead_reference_withholds_the_offset(tmp_path, capsys):
+    project_copy(str(tmp_path), patched=True)
+    code, log = offset_run(str(tmp_path))
+    printed = capsys.readouterr().out.splitlines()
+    assert code != 0
+    assert not any(line.startswith("offset_mv = ") for line in printed)
