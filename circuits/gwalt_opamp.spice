@@ -20,20 +20,20 @@ xmnb  nbias nbias avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 * ----------------------------------------------------------------------------
 xmnt  tail  nbias avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 *   1 uA tail, about 0.1 V of Vds needed
-xmn1  mirror inn tail avss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
-*   lvt and weak inversion for a low input common mode
-xmn2  first  inp tail avss sky130_fd_pr__nfet_01v8_lvt w=8 l=1 nf=2 ad=1.16 as=2.32 pd=9.16 ps=18.32
+xmn1  mirror inn tail avss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
+*   lvt and weak inversion for a low input common mode, 32 um2 for the offset
+xmn2  first  inp tail avss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 *   matched to xmn1
-xmp3  mirror mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-*   lvt load keeps Vsg low for a 1.3 V input at 1.7 V
-xmp4  first  mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmp3  mirror mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+*   strong inversion, gm a quarter of the pair's, so its mismatch counts little
+xmp4  first  mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 *   matched to xmp3
 
 * ----------------------------------------------------------------------------
 * second stage
 * ----------------------------------------------------------------------------
 xmp6  out first avdd avdd sky130_fd_pr__pfet_01v8_lvt w=24 l=1 nf=6 ad=3.48 as=4.64 pd=27.48 ps=32.64
-*   12 times xmp4 for 6 uA at the load's current density
+*   wide for gm at 6 uA, the first stage's gain absorbs its Vsg step from the load
 xmn7  out nbias avss avss sky130_fd_pr__nfet_01v8 w=12 l=2 nf=6 ad=1.74 as=2.32 pd=15.48 ps=18.64
 *   6 uA sink, 6 times xmnb
 
