@@ -33,6 +33,10 @@ VREFN_TT = 0.89
 # input common mode of the summing amplifier at tt and code 16: its lvt nMOS
 # pair and tail need about 0.6 V at ss and 0 C, and its lvt pMOS load leaves room to 1.2 V
 INPUT_CM = (0.70, 1.1)
+# Systematic offset of the amplifiers, as rail at tt and code 16. The network
+# aims this far under V0. Run spread at tt gave a rail 7.03 mV over the counts'
+# own figure for one set of counts and 6.63 mV over it for another.
+AMPLIFIER_OFFSET = 6.8e-3
 BRANCHES = (
     ("f", "sum_out", "sum_inn", "feedback"),
     ("p", "refp_buf", "sum_inn", "pMOS reading"),
@@ -65,15 +69,20 @@ def realised(counts):
 
 
 def rail_error(counts, law):
-    """Rail at tt and code 16 minus V0, from the counts, in volts."""
+    """Rail at tt, code 16 and 1.8 V minus V0, from the counts, in volts."""
     got = realised(counts)
-    rail = got["ntau"] * law.vrefn_tt + got["ptau"] * law.vsgp_tt - got["k"] * VBG
+    rail = got["ntau"] * law.vrefn_tt + got["ptau"] * law.vsgp_tt - got["k"] * VBG \
+        + got["avdd"] * AVDD
     return rail - law.v0
 
 
-def solve(law, k=None):
-    """Counts in quarter units closest to the law, the fewest units breaking ties."""
-    k = law_k(law) if k is None else k
+def solve(law, offset=AMPLIFIER_OFFSET):
+    """Counts in quarter units closest to the law, the fewest units breaking ties.
+
+    The counts aim the rail offset volts under V0, which the amplifiers'
+    systematic offset then brings back.
+    """
+    k = law_k(law) + offset / VBG
     best = None
     for feedback in [step / 4 for step in range(8, 49)]:
         pmos = quarter(2 * feedback / law.ptau)
@@ -96,7 +105,7 @@ def solve(law, k=None):
                     continue
                 cost = ((got["ntau"] / law.ntau - 1) * 100) ** 2 \
                     + ((got["ptau"] / law.ptau - 1) * 100) ** 2 \
-                    + (rail_error(counts, law) * 1e3) ** 2 \
+                    + ((rail_error(counts, law) + offset) * 1e3) ** 2 \
                     + (got["avdd"] * 100) ** 2 \
                     + ((got["lsb"] / law.lsb - 1) * 100) ** 2 \
                     + 0.01 * sum(counts.values())
@@ -139,6 +148,7 @@ def section(counts, law):
              "* Ntau %.4f, Ptau %.4f, K %.4f, LSB %.2f mV at the rail, AVDD gain %.5f"
              % (got["ntau"], got["ptau"], got["k"], got["lsb"] * 1e3, got["avdd"]),
              "* input common mode %.3f V at tt and code 16" % got["input_cm"],
+             "* rail aimed %.2f mV under V0 for the amplifiers' offset" % (AMPLIFIER_OFFSET * 1e3),
              "*"]
     for letter, start, end, purpose in BRANCHES:
         lines.append("*   n%s %-22s %6.2f units" % (letter, purpose, counts[letter]))
@@ -160,11 +170,9 @@ def rewrite(text, new_section):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="write the summing network's counts")
     parser.add_argument("--netlist", default=NETLIST)
-    parser.add_argument("--k-trim", type=float, default=0.0,
-                        help="added to K, from the whole-channel rail error at tt")
     args = parser.parse_args(argv)
     law = lawmodule.load()
-    counts = solve(law, law_k(law) + args.k_trim)
+    counts = solve(law)
     with open(args.netlist) as handle:
         text = handle.read()
     with open(args.netlist, "w") as handle:

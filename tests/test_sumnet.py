@@ -9,7 +9,7 @@ LAW = law.Law(v0=1.35, ntau=0.52, ptau=0.92, vrefn_tt=0.89, vsgp_tt=1.06, lsb=0.
 
 
 def test_solved_counts_realise_the_law():
-    counts = sumnet.solve(LAW)
+    counts = sumnet.solve(LAW, offset=0.0)
     got = sumnet.realised(counts)
     assert got["ntau"] == pytest.approx(LAW.ntau, rel=0.01)
     assert got["ptau"] == pytest.approx(LAW.ptau, rel=0.01)
@@ -17,6 +17,11 @@ def test_solved_counts_realise_the_law():
     assert abs(got["avdd"]) < 0.01
     assert abs(sumnet.rail_error(counts, LAW)) < 0.5e-3
     assert all(value * 4 == int(value * 4) for value in counts.values())
+
+
+def test_counts_aim_under_v0_by_the_offset():
+    counts = sumnet.solve(LAW, offset=8e-3)
+    assert sumnet.rail_error(counts, LAW) == pytest.approx(-8e-3, abs=1e-3)
 
 
 def test_realised_matches_a_hand_case():
