@@ -30,6 +30,8 @@ xlaref ref 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 cmon_refn mon_refn 0 22p
 cmon_refp mon_refp 0 22p
 cmon_rail mon_rail 0 22p
+xmonavdd avdd mon_avdd 0 sky130_fd_pr__res_high_po w=0.35 l=52
+cmon_avdd mon_avdd 0 22p
 
 * injection: driver side vrail, divider side vfb
 vinj vfb vrail dc 0 ac 1

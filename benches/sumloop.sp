@@ -33,6 +33,8 @@ xnet  avdd 0 out1 out2 out3 sum_inp sum_inn inn4 avdd 0 0 0 0 vset mon_refn mon_
 cmon_refn mon_refn 0 22p
 cmon_refp mon_refp 0 22p
 cmon_rail mon_rail 0 22p
+xmonavdd avdd mon_avdd 0 sky130_fd_pr__res_high_po w=0.35 l=52
+cmon_avdd mon_avdd 0 22p
 
 * injections: driver side outK, feedback side innK
 vinj1 inn1 out1 dc 0 ac 0

@@ -107,3 +107,66 @@ mismatch work will size the sensing chain of gwalt_refp for it.
 
 2 Recorded runs
 ===============
+
+The runs below are make targets outside CI. Each figure comes from the
+schematic at 1.8 V with typical passives.
+
+2.1 TIA over temperature
+------------------------
+
+``make tia-temp`` runs benches/blocks/tia_ac.sp, the TIA core with its
+replica, the photodiode and the limiter loads, with the rail held at
+V0 = 1.35 V. The rail does not follow the references here, so the table
+shows the TIA's own drift. The table gives bandwidth and peaking at each
+process corner.
+
+======== ============== ============== ============== ====================
+Process  0 C            27 C           70 C           Zt, 0 to 70 C
+======== ============== ============== ============== ====================
+tt       413 MHz, 0.18  423 MHz, 0.21  423 MHz, 0.22  60.01 to 60.21 dBohm
+ss       301 MHz, 0.01  332 MHz, 0.07  361 MHz, 0.16  59.92 to 60.14 dBohm
+ff       461 MHz, 0.14  453 MHz, 0.13  434 MHz, 0.10  60.03 to 60.21 dBohm
+sf       331 MHz, 0.00  355 MHz, 0.03  374 MHz, 0.08  59.98 to 60.19 dBohm
+fs       476 MHz, 0.42  471 MHz, 0.40  452 MHz, 0.32  60.02 to 60.20 dBohm
+======== ============== ============== ============== ====================
+
+Peaking is in dB. At a held rail the bandwidth moves by at most 60 MHz over
+0 to 70 C at any process, against 139 MHz between ss and fs at 27 C. The law
+carries process only, and the ac bench of the whole channel holds the
+temperature corners (section 3).
+
+2.2 Reference drift
+-------------------
+
+``make ref-drift`` runs benches/blocks/ref_drift.sp, both references loaded
+by a follower gate, at 0, 27 and 70 C. The table gives the drift from 0 to
+70 C and the spread over the three temperatures.
+
+======== ======================= =========================
+Process  vrefn drift (spread)    avdd - vrefp drift (spread)
+======== ======================= =========================
+tt       -0.44 mV (1.31 mV)      -6.57 mV (8.60 mV)
+ss       +0.44 mV (1.36 mV)      -7.12 mV (8.63 mV)
+ff       -0.59 mV (1.41 mV)      -3.40 mV (7.78 mV)
+sf       +0.82 mV (1.63 mV)      -13.3 mV (13.3 mV)
+fs       -1.30 mV (1.71 mV)      +2.71 mV (7.55 mV)
+======== ======================= =========================
+
+With Ptau near 1 the pMOS reference's worst spread (13.3 mV at sf) moves the
+rail by about as much, well inside the trim step count but not removed by
+the trim, which is made at one temperature.
+
+3 Observations
+==============
+
+3.1 The pMOS buffer's loop closes partly through the supply
+-----------------------------------------------------------
+
+sumloop prints 31 to 34 dB of low-frequency loop gain for the vrefp buffer
+against 50 to 58 dB for the other three (run ``signoff run``, every corner). The
+amplifier alone has about 66 dB there. The injection moves the rail through
+the summing amplifier and the regulator, the TIA's current follows the rail,
+and the 2 ohm supply resistance turns that into 25 mV of AVDD for each volt
+at the buffer's output. vrefp is referred to AVDD, so it moves with it, and
+this second path caps the loop gain near 32 dB. The phase margin stays above
+87 degrees.
