@@ -69,8 +69,8 @@ the network regenerated (``python3 -m gwalt.sumnet``).
 ngspice's control language reads ``>`` in a ``let`` line as an output
 redirection, so the 1% band test wrote a file named ``0.01`` and the settling
 time came from a wrong vector. The waveform showed vrefn settling near 13 us.
-The band test uses ``gt``, and the figures are now 12.9 us (vrefn) and
-18.7 us (avdd - vrefp).
+The band test uses ``gt``, and the figures at tt are now 13.0 us (vrefn) and
+29.3 us (avdd - vrefp), run ``signoff run``.
 
 1.8 The reference windows refused healthy mismatch samples
 ----------------------------------------------------------
@@ -96,7 +96,38 @@ windows refuse.
 A single-point ac analysis gives scalar vectors, and ``ztmid[0]`` stopped
 ngspice. The midband transimpedance is kept in a variable instead.
 
-1.11 Open: pMOS reference mismatch
+1.11 Buffer offsets stayed in the rail after trim
+-------------------------------------------------
+
+With an 8/1 input pair and a 2/1 load in gwalt_opamp, the rail error after
+trim was 21.6 mV at 3 sigma of 30 samples (run trim at tt), against 12 mV.
+The MON pins read the buffered references, so the offsets of the vrefn and
+vrefp buffers pass into the law's inputs without reaching the trim. The pair
+is now 16/2 in four fingers and the load 1/4 in strong inversion, whose gm is
+a quarter of the pair's, and the figure is 9.2 mV.
+
+1.12 Monitor taps ahead of the buffers stalled the start-up
+-----------------------------------------------------------
+
+Moving the MON_REFN and MON_REFP taps to the reference outputs let the trim
+see the buffer offsets, and the rail error after trim fell to 5.3 mV. The
+references could only source about 80 nA into the 22 pF tester line, and
+vrefn was still at 0.27 V after 80 us in the start-up bench. The taps went
+back to the buffer outputs, and the buffers were enlarged instead
+(section 1.11).
+
+1.13 The network model left out the AVDD term
+---------------------------------------------
+
+The solver's rail at tt left out the residual AVDD gain of the counts, which
+is 0.4% to 0.6%, or up to 10 mV at 1.8 V, so a regenerated network missed its
+aim. The term is now in the model. The counts also aim 6.8 mV under V0 for
+the systematic offset of the amplifiers, measured as the rail's difference
+from the counts' own figure in two runs of spread at tt (7.03 and 6.63 mV).
+Rail minus the law at code 16 is now -1.7 to +4.4 mV over the five process
+corners (run spread).
+
+1.14 Open: pMOS reference mismatch
 ----------------------------------
 
 In the 30 mismatch samples at tt, avdd - vrefp has a sigma of 66 mV and

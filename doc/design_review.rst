@@ -31,8 +31,8 @@ items are listed in ``signoff/pending``.
      - blocking
      - VBG enters the summing amplifier through the K branch, and the trim
        ladder hangs on buffered VBG.
-     - spread bench, rail minus the law at each corner (1.2 to 1.9 mV at
-       code 16, schematic)
+     - spread bench, rail minus the law at each corner (-1.7 to +4.4 mV at
+       code 16, schematic, run ``signoff run``)
      - covered
    * - 2
      - The TIA loop has no dominant pole and rings.

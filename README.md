@@ -38,10 +38,10 @@ signoff/pending.
 | Bandwidth max/min over process, compensated | at most 1.3 | 1.067 | |
 | Bandwidth max/min, rail held at tt | printed | 1.417 | |
 | Eye opening, PRBS7 at 622 Mb/s, 100 uA p-p | at least 60 mV | 99.1 mV | 86.4 mV (ff) |
-| OUT-REF offset, 3 sigma of 30 samples | within 20 mV | 14.4 mV | |
+| OUT-REF offset, mean +- 3 sigma of 30 samples | within 20 mV | -13.4 to +14.4 mV | |
 | Input-referred noise to 500 MHz | at most 0.5 uA | 0.126 uA | 0.153 uA (ff) |
-| Rail error after trim, 3 sigma of 30 samples | within 12 mV | 9.2 mV | |
-| Rail error before trim, 3 sigma of 30 samples | printed | 54.0 mV | |
+| Rail error after trim, mean +- 3 sigma of 30 samples | within 12 mV | -9.2 to +7.6 mV | |
+| Rail error before trim, mean +- 3 sigma of 30 samples | printed | -52.8 to +54.0 mV | |
 | Trim codes to the nearer end of the range | at least 1 | 8 (least of 30 samples) | |
 | Summing amplifier phase margin | at least 50 deg | 89.2 deg | 87.2 deg (ff) |
 | Regulator phase margin | at least 50 deg | 89.8 deg | 89.6 deg (fs) |
