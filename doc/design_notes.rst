@@ -77,10 +77,10 @@ The band test uses ``gt``, and the figures at tt are now 13.0 us (vrefn) and
 
 Windows of 50, 60 and 80 mV about the fitted readings refused 16 of 30
 mismatch samples at tt, whose avdd - vrefp spread with a sigma of 66 mV. The
-windows are now 0.12, 0.30 and 0.30 V, which hold every sample and still
-refuse a reference or rail that sits at either supply. The windows of two
-process corners now overlap, and the test that an ss reading fails the ff
-window stays in as a listed miss.
+corner windows stay at 50, 60 and 80 mV. A run whose deck switches the kit's
+mismatch on gets reference windows of 0.12 and 0.30 V, which hold every
+sample, and its rail must lie within 0.10 V of the law on its own readings.
+A reference or rail at either supply lies outside both kinds of window.
 
 1.9 A reference without its kick still started in the operating point
 ---------------------------------------------------------------------
@@ -90,13 +90,21 @@ removed and the nodesets moved to zero current. The operating point still
 found the started state. The test copy holds pg at AVDD instead, which the
 windows refuse.
 
-1.10 The noise bench indexed a scalar
+1.10 A regulator block bench printed a margin that no analysis made
+-------------------------------------------------------------------
+
+The first-cut loop bench of gwalt_ldo alone (benches/blocks/ldo_loop.sp)
+stopped at two vector expressions and still printed 81 degrees from its
+initial values. It was run by no make target and no row, and regloop
+measures the same loop with the TIA load, so it was removed.
+
+1.11 The noise bench indexed a scalar
 -------------------------------------
 
 A single-point ac analysis gives scalar vectors, and ``ztmid[0]`` stopped
 ngspice. The midband transimpedance is kept in a variable instead.
 
-1.11 Buffer offsets stayed in the rail after trim
+1.12 Buffer offsets stayed in the rail after trim
 -------------------------------------------------
 
 With an 8/1 input pair and a 2/1 load in gwalt_opamp, the rail error after
@@ -106,7 +114,7 @@ vrefp buffers pass into the law's inputs without reaching the trim. The pair
 is now 16/2 in four fingers and the load 1/4 in strong inversion, whose gm is
 a quarter of the pair's, and the figure is 9.2 mV.
 
-1.12 Monitor taps ahead of the buffers stalled the start-up
+1.13 Monitor taps ahead of the buffers stalled the start-up
 -----------------------------------------------------------
 
 Moving the MON_REFN and MON_REFP taps to the reference outputs let the trim
@@ -114,9 +122,9 @@ see the buffer offsets, and the rail error after trim fell to 5.3 mV. The
 references could only source about 80 nA into the 22 pF tester line, and
 vrefn was still at 0.27 V after 80 us in the start-up bench. The taps went
 back to the buffer outputs, and the buffers were enlarged instead
-(section 1.11).
+(section 1.12).
 
-1.13 The network model left out the AVDD term
+1.14 The network model left out the AVDD term
 ---------------------------------------------
 
 The solver's rail at tt left out the residual AVDD gain of the counts, which
@@ -127,7 +135,7 @@ from the counts' own figure in two runs of spread at tt (7.03 and 6.63 mV).
 Rail minus the law at code 16 is now -1.7 to +4.4 mV over the five process
 corners (run spread).
 
-1.14 Open: pMOS reference mismatch
+1.15 Open: pMOS reference mismatch
 ----------------------------------
 
 In the 30 mismatch samples at tt, avdd - vrefp has a sigma of 66 mV and

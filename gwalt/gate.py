@@ -19,13 +19,18 @@ import sys
 
 from gwalt import eye, law as lawmodule
 
-# Half widths of the windows (V), about the readings that the law was fitted on.
-# They hold the mismatch spread of a started part (run offset at tt, 30
-# samples: vrefn 0.860 to 0.948 V, avdd - vrefp 0.949 to 1.193 V, vrail 1.229
-# to 1.516 V), and leave out a dead reference or rail, which sits at a rail
-# of its own: vrefn near 0 or AVDD is 0.8 V out, avdd - vrefp near 0 or
-# AVDD is 0.7 V out, a dead rail near 0 or AVDD is 0.4 V out.
-HALF_WIDTH = {"vrefn": 0.12, "vsgp": 0.30, "vrail": 0.30}
+# Half widths of the windows (V) at a process corner, about the readings
+# that the law was fitted on.
+HALF_WIDTH = {"vrefn": 0.05, "vsgp": 0.06, "vrail": 0.08}
+
+# A mismatch sample's references spread far wider than a corner's (run offset
+# at tt, 30 samples: vrefn 0.860 to 0.948 V, avdd - vrefp 0.949 to 1.193 V),
+# so its reference windows hold that spread, and its rail is held instead to
+# the law on its own readings, within the trim range. A reference or rail at
+# either supply still lies 0.4 V or more outside.
+MISMATCH_HALF_WIDTH = {"vrefn": 0.12, "vsgp": 0.30}
+MISMATCH_RAIL = 0.10
+MISMATCH_SWITCH = re.compile(r"^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)", re.I | re.M)
 CHECKS = tuple(HALF_WIDTH)
 
 LINE = re.compile(r"^\s*(check|gate)_(\w+)\s*=\s*(\S+)\s*$")
@@ -63,7 +68,17 @@ def centres(path=lawmodule.LAW_FILE):
             for process, value in readings.items()}
 
 
-def windows_fail(checks, process, table=None):
+def mismatch_run(deck_text):
+    """True when the deck's header switches the kit's mismatch on."""
+    values = set(MISMATCH_SWITCH.findall(deck_text))
+    if not values:
+        raise GateError("the deck sets no MC_MM_SWITCH, so its windows cannot be chosen")
+    if len(values) > 1 or values - {"0", "1"}:
+        raise GateError("the deck sets MC_MM_SWITCH to %s" % ", ".join(sorted(values)))
+    return values == {"1"}
+
+
+def windows_fail(checks, process, table=None, mismatch=False):
     """A list of the readings outside their windows; empty when all hold."""
     table = table or centres()
     if process not in table:
@@ -72,8 +87,15 @@ def windows_fail(checks, process, table=None):
     for name in CHECKS:
         if name not in checks:
             failures.append("%s was not printed" % name)
-            continue
+    if failures:
+        return failures
+    for name in CHECKS:
         centre, half = table[process][name], HALF_WIDTH[name]
+        if mismatch and name == "vrail":
+            centre = lawmodule.load().rail(checks["vrefn"], checks["vsgp"])
+            half = MISMATCH_RAIL
+        elif mismatch:
+            half = MISMATCH_HALF_WIDTH[name]
         if abs(checks[name] - centre) > half:
             failures.append("%s = %.4f V outside %.3f +- %.3f V" % (name, checks[name], centre, half))
     return failures
@@ -94,6 +116,8 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="gate a bench's figures on the reference windows")
     parser.add_argument("--log", default=None, help="deck output (default: $SIGNOFF_DIR/run.log)")
     parser.add_argument("--process", default=os.environ.get("SIGNOFF_PROCESS"))
+    parser.add_argument("--deck", default=None,
+                        help="the deck that made the log (default: run.sp beside the log)")
     parser.add_argument("--eye", default=None, help="also measure the eye of this wrdata file")
     parser.add_argument("--worst", action="append", default=[],
                         help="print NAME as the least of the NAME_<loop> figures")
@@ -104,7 +128,9 @@ def main(argv=None):
     try:
         with open(log) as handle:
             checks, figures = parse(handle.read())
-        failures = windows_fail(checks, args.process)
+        with open(args.deck or os.path.join(os.path.dirname(os.path.abspath(log)), "run.sp")) as handle:
+            mismatch = mismatch_run(handle.read())
+        failures = windows_fail(checks, args.process, mismatch=mismatch)
         if args.eye:
             path = args.eye if os.path.isabs(args.eye) else os.path.join(os.path.dirname(log), args.eye)
             times, values = eye.read_waveform(path)

@@ -36,7 +36,7 @@ def main():
         start = lawmodule.CODE_CENTRE
         before = spice.run(channel_deck.deck(header, netlist, "", bits(start), extra=OTHER_BLOCKS),
                            folder, "pretrim", FIGURES)
-        failures = gate.windows_fail(before, process)
+        failures = gate.windows_fail(before, process, mismatch=gate.mismatch_run(header))
         if failures:
             raise spice.SpiceError("; ".join(failures))
         code = trim.trim_code(before, start, law)
@@ -46,7 +46,7 @@ def main():
             if abs(after[name] - before[name]) > SAME_DRAW:
                 raise spice.SpiceError("%s moved %.2f mV between the runs, not the same draw"
                                        % (name, (after[name] - before[name]) * 1e3))
-    except (OSError, KeyError, ValueError, spice.SpiceError) as error:
+    except (OSError, KeyError, ValueError, spice.SpiceError, gate.GateError) as error:
         print("trim: %s" % error, file=sys.stderr)
         return 1
 

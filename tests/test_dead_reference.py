@@ -27,7 +27,7 @@ def offset_run(root):
     deck = ["GWALT offset, copy", corners.kit_header("tt").rstrip(),
             ".temp 27", ".param vdd=1.8", ".param dvdd=1.8"]
     deck += [".include circuits/%s.spice" % cell for cell in LEAVES]
-    path = os.path.join(root, "offset.sp")
+    path = os.path.join(root, "run.sp")
     with open(path, "w") as handle:
         handle.write("\n".join(deck) + "\n" + body)
     result = subprocess.run(["ngspice", "-b", path], cwd=root, capture_output=True, text=True)

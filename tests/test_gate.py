@@ -4,7 +4,7 @@
 import numpy
 import pytest
 
-from gwalt import gate, prbs
+from gwalt import gate, law, prbs
 
 TT = gate.centres()["tt"]
 
@@ -14,9 +14,14 @@ def log_text(vrefn=TT["vrefn"], vsgp=TT["vsgp"], vrail=TT["vrail"], extra=""):
             % (vrefn, vsgp, vrail, extra))
 
 
-def run(tmp_path, capsys, text, process="tt", *more):
+CORNER_DECK = "* deck\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n"
+MISMATCH_DECK = "* deck\n.param MC_MM_SWITCH=1\n.param MC_PR_SWITCH=0\n"
+
+
+def run(tmp_path, capsys, text, process="tt", *more, deck=CORNER_DECK):
     path = tmp_path / "run.log"
     path.write_text(text)
+    (tmp_path / "run.sp").write_text(deck)
     code = gate.main(["--log", str(path), "--process", process, *more])
     return code, capsys.readouterr().out
 
@@ -42,9 +47,6 @@ def test_each_reading_just_outside_fails_both_sides(tmp_path, capsys, name):
         assert code == 1
 
 
-# Listed miss (signoff/pending): the windows hold the mismatch spread of a
-# started part, and so wide an ss reading also lies inside the ff window.
-@pytest.mark.xfail(strict=True, reason="mismatch-wide windows overlap between ss and ff")
 def test_windows_follow_the_process(tmp_path, capsys):
     ss = gate.centres()["ss"]
     assert run(tmp_path, capsys, log_text(**ss), "ss")[0] == 0
@@ -62,7 +64,37 @@ def test_dead_references_fail_at_every_process(tmp_path, capsys):
 
 def test_mismatch_sample_passes(tmp_path, capsys):
     # tt sample 30 of run offset: the widest avdd - vrefp and rail of the 30
-    assert run(tmp_path, capsys, log_text(0.863562, 1.18055, 1.51647))[0] == 0
+    assert run(tmp_path, capsys, log_text(0.863562, 1.18055, 1.51647), deck=MISMATCH_DECK)[0] == 0
+
+
+def test_mismatch_sample_fails_the_corner_window(tmp_path, capsys):
+    assert run(tmp_path, capsys, log_text(0.863562, 1.18055, 1.51647))[0] == 1
+
+
+def test_mismatch_rail_is_held_to_its_own_law(tmp_path, capsys):
+    rail = law.load().rail(0.863562, 1.18055)
+    for offset, expected in ((0.09, 0), (-0.09, 0), (0.11, 1), (-0.11, 1)):
+        text = log_text(0.863562, 1.18055, rail + offset)
+        assert run(tmp_path, capsys, text, deck=MISMATCH_DECK)[0] == expected
+
+
+def test_dead_references_fail_in_a_mismatch_run(tmp_path, capsys):
+    for name, dead in (("vrefn", 0.0), ("vrefn", 1.8), ("vsgp", 0.0), ("vsgp", 1.8),
+                       ("vrail", 0.0), ("vrail", 1.8)):
+        values = dict(TT)
+        values[name] = dead
+        assert run(tmp_path, capsys, log_text(**values), deck=MISMATCH_DECK)[0] == 1
+
+
+def test_deck_without_mismatch_switch_fails(tmp_path, capsys):
+    assert run(tmp_path, capsys, log_text(), deck="* deck\n")[0] == 1
+    assert run(tmp_path, capsys, log_text(), deck="* deck\n.param MC_MM_SWITCH=2\n")[0] == 1
+
+
+def test_missing_deck_fails(tmp_path, capsys):
+    path = tmp_path / "run.log"
+    path.write_text(log_text())
+    assert gate.main(["--log", str(path), "--process", "tt"]) == 1
 
 
 def test_missing_reading_fails(tmp_path, capsys):

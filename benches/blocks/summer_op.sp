@@ -12,9 +12,9 @@
 * sources
 * ----------------------------------------------------------------------------
 vavdd  avdd   0     1.8
-vrefn  vrefn  0     0.85
+vrefn  vrefn  0     0.8911
 * vrefp is referred to avdd, so an avdd step holds the reading
-vsgp   avdd   vrefp 0.75
+vsgp   avdd   vrefp 1.0434
 vbgsrc vbgsrc 0     1.2
 rbg    vbgsrc vbg   1k
 ibsum  ibias_sum 0  1u
