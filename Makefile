@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all sim test headers fit prbs tia-temp ref-drift clean
+.PHONY: all sim test headers fit prbs tia-temp ref-drift supply clean
 
 all: sim
 
@@ -22,7 +22,7 @@ sim:
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test:
+test: layout
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -39,7 +39,8 @@ test:
 headers:
 	$(PYTHON) -m gwalt.corners --out build/header
 
-fit: headers
+fit: headers layout
+	signoff extract signoff/gwalt_core.toml gwalt_core
 	$(PYTHON) -m gwalt.fit
 
 prbs:
@@ -50,6 +51,30 @@ tia-temp: headers
 
 ref-drift: headers
 	$(PYTHON) -m gwalt.blocks benches/blocks/ref_drift.sp --process tt ss ff sf fs
+
+.PHONY: crossings-blocks
+crossings-blocks: headers
+	$(PYTHON) -m gwalt.blocks benches/blocks/ref_drift.sp --crossings
+	$(PYTHON) -m gwalt.blocks benches/blocks/summer_op.sp --crossings
+	$(PYTHON) -m gwalt.blocks benches/blocks/tia_ac.sp --crossings
+
+# ----------------------------------------------------------------------------
+# Drawn core
+# ----------------------------------------------------------------------------
+
+.PHONY: layout layout-png
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout:
+	rm -f build/gds/gwalt_core.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gwalt_core.tcl </dev/null
+	test -s build/gds/gwalt_core.gds
+
+layout-png: layout
+	$(PYTHON_EXE) layout/plot.py build/gds/gwalt_core.gds doc/img/gwalt_core.png
+
+supply:
+	signoff sim signoff/gwalt.toml supply --corner tt,ss,ff,sf,fs --out build/signoff-supply
 
 clean:
 	rm -rf build

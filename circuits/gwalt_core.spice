@@ -17,9 +17,4 @@ xcdark  in_dark avss sky130_fd_pr__cap_mim_m3_1 w=9.8 l=9.8   $ 200 fF, stands i
 xrref   out_dark ref avss sky130_fd_pr__res_high_po w=1 l=30.5   $ 10 kohm, 1 um wide like Rf
 xcref   ref avss sky130_fd_pr__cap_mim_m3_1 w=22 l=22            $ 1 pF
 
-* wire loads
-cw_in_dark  in_dark  avss 5f
-cw_out_dark out_dark avss 10f
-cw_ref      ref      avss 20f
-
 .ends gwalt_core

@@ -26,18 +26,18 @@ xrp    prep  pcasc avss sky130_fd_pr__res_high_po w=0.35 l=190                  
 * error amplifier
 * ----------------------------------------------------------------------------
 * the divider tap goes to the non-inverting side, which raises the pass gate
-xm1    foldl tap  tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16    $ lvt for a 0.55 V input, weak inversion
-xm2    foldr vset tail tail sky130_fd_pr__pfet_01v8_lvt w=10 l=1 nf=2 ad=1.45 as=2.9  pd=10.58 ps=21.16    $ matched to xm1
+xm1    foldl tap  tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8  as=7.25 pd=42.32 ps=52.9     $ lvt for a 0.55 V input, 80 um2 for a 1.2 mV offset
+xm2    foldr vset tail tail sky130_fd_pr__pfet_01v8_lvt w=40 l=2 nf=8 ad=5.8  as=7.25 pd=42.32 ps=52.9     $ matched to xm1
 
 * fold sinks and cascodes
-xn3    foldl  nbias avss  avss sky130_fd_pr__nfet_01v8 w=8  l=2   nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16   $ 4 uA, twice the diode
-xn4    foldr  nbias avss  avss sky130_fd_pr__nfet_01v8 w=8  l=2   nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16   $ matched to xn3
+xn3    foldl  nbias avss  avss sky130_fd_pr__nfet_01v8 w=16 l=4   nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   $ 4 uA, twice the diode, 64 um2 since its offset reaches the rail times 5
+xn4    foldr  nbias avss  avss sky130_fd_pr__nfet_01v8 w=16 l=4   nf=4 ad=2.32 as=3.48 pd=17.16 ps=25.74   $ matched to xn3
 xn5    mirror ncasc foldl avss sky130_fd_pr__nfet_01v8 w=8  l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16   $ wide for a low saturation voltage at 2 uA
 xn6    gate   ncasc foldr avss sky130_fd_pr__nfet_01v8 w=8  l=0.5 nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16   $ lets the gate fall to 0.3 V at dropout
 
 * cascode mirror load
-xp3    topl   mirror avdd avdd sky130_fd_pr__pfet_01v8 w=8  l=1   nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16   $ 2 uA
-xp4    topr   mirror avdd avdd sky130_fd_pr__pfet_01v8 w=8  l=1   nf=2 ad=1.16 as=2.32 pd=8.58  ps=17.16   $ matched to xp3
+xp3    topl   mirror avdd avdd sky130_fd_pr__pfet_01v8 w=32 l=4   nf=8 ad=4.64 as=5.8  pd=34.32 ps=42.9    $ 2 uA, 128 um2 for the rail offset
+xp4    topr   mirror avdd avdd sky130_fd_pr__pfet_01v8 w=32 l=4   nf=8 ad=4.64 as=5.8  pd=34.32 ps=42.9    $ matched to xp3
 xp5    mirror pcasc  topl avdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16   $ wide for headroom at light load
 xp6    gate   pcasc  topr avdd sky130_fd_pr__pfet_01v8 w=16 l=0.5 nf=2 ad=2.32 as=4.64 pd=16.58 ps=33.16   $ matched to xp5
 

@@ -24,9 +24,9 @@ xmn1  mirror inn tail avss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=
 *   lvt and weak inversion for a low input common mode, 32 um2 for the offset
 xmn2  first  inp tail avss sky130_fd_pr__nfet_01v8_lvt w=16 l=2 nf=4 ad=2.32 as=3.48 pd=18.32 ps=27.48
 *   matched to xmn1
-xmp3  mirror mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-*   strong inversion, gm a quarter of the pair's, so its mismatch counts little
-xmp4  first  mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmp3  mirror mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
+*   0.25 uA a square like xmp6, so first sits at mirror and the systematic offset is 0.2 mV
+xmp4  first  mirror avdd avdd sky130_fd_pr__pfet_01v8_lvt w=8 l=4 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.16
 *   matched to xmp3
 
 * ----------------------------------------------------------------------------

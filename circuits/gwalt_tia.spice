@@ -4,56 +4,51 @@
 
 .subckt gwalt_tia vrail avss in out
 
+* Every device with an even finger count is drawn as two halves set ABBA
+* with the replica's, and its junctions are those of the two halves.
+
 * ----------------------------------------------------------------------------
 * input stage
 * ----------------------------------------------------------------------------
 * 3 um2 per device for the OUT-REF offset, pMOS diode takes the nMOS surplus
-xn1  n1   in   avss  avss  sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 nf=4 ad=2.9   as=4.35  pd=21.16 ps=31.74
-xp1  n1   in   vrail vrail sky130_fd_pr__pfet_01v8_lvt w=10  l=0.35 nf=2 ad=1.45  as=2.9   pd=10.58 ps=21.16
+xn1  n1   in   avss  avss  sky130_fd_pr__nfet_01v8_lvt w=20  l=0.15 nf=4 ad=3.3   as=6.2   pd=21.32 ps=42.48
+xp1  n1   in   vrail vrail sky130_fd_pr__pfet_01v8_lvt w=10  l=0.35 nf=2 ad=2.9   as=2.9   pd=21.16 ps=21.16
 * load, gain about 2.5 and n1 near 0.74 V
-xpl1 n1   n1   vrail vrail sky130_fd_pr__pfet_01v8_lvt w=48  l=0.35 nf=4 ad=6.96  as=10.44 pd=49.16 ps=73.74
+xpl1 n1   n1   vrail vrail sky130_fd_pr__pfet_01v8_lvt w=48  l=0.35 nf=4 ad=6.96  as=13.92 pd=49.16 ps=98.32
 
 * ----------------------------------------------------------------------------
 * second stage
 * ----------------------------------------------------------------------------
 * pMOS-heavy with an nMOS diode load, so that its gain skew cancels the first
 * stage's and A/(1+A) holds at sf and fs
-xn2  n2   n1   avss  avss  sky130_fd_pr__nfet_01v8_lvt w=4   l=0.15      ad=1.16  as=1.16  pd=8.58  ps=8.58
-xp2  n2   n1   vrail vrail sky130_fd_pr__pfet_01v8_lvt w=23  l=0.35 nf=4 ad=3.335 as=5.003 pd=24.16 ps=36.24
-* narrower devices lose overdrive to the narrow-width threshold rise
-xnl2 n2   n2   avss  avss  sky130_fd_pr__nfet_01v8_lvt w=2.2 l=0.15      ad=0.638 as=0.638 pd=4.98  ps=4.98
+* The loop's gain-bandwidth follows this stage's current, so its devices are
+* sized for mismatch: 5.4, 23 and 3 um2, threshold sigmas of 2.4, 1.6 and 3.2 mV.
+xn2  n2   n1   avss  avss  sky130_fd_pr__nfet_01v8_lvt w=12  l=0.45 nf=2 ad=3.48  as=3.48  pd=25.16 ps=25.16
+xp2  n2   n1   vrail vrail sky130_fd_pr__pfet_01v8_lvt w=46  l=0.5  nf=8 ad=6.67  as=10.005 pd=48.32 ps=72.48
+* same L as xn2, W/L near the first 2.2/0.15
+xnl2 n2   n2   avss  avss  sky130_fd_pr__nfet_01v8_lvt w=6.6 l=0.45 nf=2 ad=1.914 as=1.914 pd=14.36 ps=14.36
 
 * ----------------------------------------------------------------------------
 * output stage
 * ----------------------------------------------------------------------------
 * unloaded, gain set by gds, 1/gm about 60 ohm into Rf and the limiter input
-xn3  out  n2   avss  avss  sky130_fd_pr__nfet_01v8_lvt w=40  l=0.15 nf=4 ad=5.8   as=8.7   pd=41.16 ps=61.74
-xp3  out  n2   vrail vrail sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=8 ad=17.4  as=21.75 pd=122.3 ps=152.9
+xn3  out  n2   avss  avss  sky130_fd_pr__nfet_01v8_lvt w=40  l=0.15 nf=4 ad=6.6   as=12.4  pd=41.32 ps=82.48
+xp3  out  n2   vrail vrail sky130_fd_pr__pfet_01v8_lvt w=120 l=0.35 nf=8 ad=17.4  as=26.1  pd=122.3 ps=183.5
 
 * ----------------------------------------------------------------------------
 * Miller compensation
 * ----------------------------------------------------------------------------
-* 2.35 pF sets the loop's gain-bandwidth near 265 MHz
-* Rz near 1/gm of the output stage moves the right-half-plane zero of the
-* Miller capacitor out of the band
-xrz  n2   nz   avss  sky130_fd_pr__res_high_po w=8 l=0.3
-xcm1 nz   out  sky130_fd_pr__cap_mim_m3_1 w=25 l=23.5
-xcm2 nz   out  sky130_fd_pr__cap_mim_m3_1 w=25 l=23.5
+* 2.4 pF sets the loop's gain-bandwidth, peaking 0.25 dB at tt extracted
+* Rz of about 97 ohm, above 1/gm of the output stage, puts the Miller zero in
+* the left half-plane against the output pole that the drawn wiring lowers
+xrz  n2   nz   avss  sky130_fd_pr__res_high_po w=6 l=0.52
+xcm1 out  nz   sky130_fd_pr__cap_mim_m3_1 w=25 l=24
+xcm2 out  nz   sky130_fd_pr__cap_mim_m3_1 w=25 l=24
 
 * ----------------------------------------------------------------------------
 * feedback resistor
 * ----------------------------------------------------------------------------
 * 1.03 kohm for Zt of 60.08 dBohm with A/(1+A) at -0.11 dB, single 1 um wide segment
 xrf  out  in   avss  sky130_fd_pr__res_high_po w=1 l=2.005
-
-* ----------------------------------------------------------------------------
-* wire loads
-* ----------------------------------------------------------------------------
-cw_in  in   avss 5f
-cw_n1  n1   avss 5f
-cw_n2  n2   avss 5f
-* MIM bottom plate to substrate and wire
-cw_nz  nz   avss 30f
-cw_out out  avss 10f
 
 .ends gwalt_tia

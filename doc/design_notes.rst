@@ -135,14 +135,209 @@ from the counts' own figure in two runs of spread at tt (7.03 and 6.63 mV).
 Rail minus the law at code 16 is now -1.7 to +4.4 mV over the five process
 corners (run spread).
 
-1.15 Open: pMOS reference mismatch
-----------------------------------
+1.15 Pair currents set by a difference spread both references
+--------------------------------------------------------------
 
-In the 30 mismatch samples at tt, avdd - vrefp has a sigma of 66 mV and
-vrefn one of 22 mV (run offset). The trim removes the rail error against the
-law on these readings, but the rail then follows a reading that is off by the
-sensing chain's mismatch, which spreads the bandwidth from part to part. The
-mismatch work will size the sensing chain of gwalt_refp for it.
+In 30 mismatch samples at tt, avdd - vrefp had a sigma of 66 mV and vrefn
+one of 22 mV (run offset). In each of the four pairs of gwalt_refp the wide
+device carried the tail's 2.5 Ip less the diode side's 2 Ip, so it ran at
+0.5 Ip, and an error of the tail or the sink reached its step multiplied by
+5 or 4. All tails hung on pg and all sinks on ng, so the errors of the
+devices that set those two nodes added in phase over the four pairs. The
+DC sensitivity of avdd - vrefp to the K1 feed xmn1 was 16.8 mV for each mV
+of its threshold. gwalt_refn had the same fault with a factor of 3 (tail
+1.5 Ip less the diode side's Ip), and a single sensing device of 9.96 mV
+sigma.
+
+In both references every side of a pair now has its own mirror leg, and a
+shunt at the pair's common source passes the rest (a flipped voltage
+follower), so no pair current is a difference. The two legs of a pair come
+from the same mirror node, so an error of that node cancels in their ratio.
+The references were then sized on the per-device shares of table 2.3. The
+sensing devices keep the TIA's W and L and are repeated (4 in gwalt_refn, 24
+in gwalt_refp). The pMOS mirror of gwalt_refn is 1/12 in strong inversion,
+which makes its legs count little. In gwalt_refp the current cell's nMOS
+mirror is two arrays of 6 by 6 unit devices, K1 and K2 are doubled, and each
+diode side is 8 copies at 2 Ip on its own 16-unit sink. Each wide side's
+0.5 Ip leg had to be a series string of units, because a narrower or longer
+nMOS did not hold the ratio over temperature (a 2/12 device gave 0.78 to
+0.70 of a 1/3 unit's current from 0 to 70 C, where 0.5 was wanted).
+
+In 30 samples at tt, sigma(vrefn) is now 5.62 mV and sigma(avdd - vrefp)
+7.64 mV (run ``signoff sim signoff/gwalt.toml refstart --corner tt``). The
+same bench on the former references gave 15.8 mV and 82.0 mV.
+
+1.16 A low cascode bias held gwalt_refp at a false state
+--------------------------------------------------------
+
+The start-up waveform at tt showed avdd - vrefp resting near 0.81 V from 10
+to 14 us, then settling by 29 us. During the rest the kick was on (nx near
+0.87 V), ng sat at 0.395 V and pg at 1.66 V, and nc was 0.22 V. The cascode
+bias nc is made from a copy of the cell's own current (xmbt from pg), and the
+cascode xmn1c of the K1 feed needs nc to conduct. With nc low the K1 branch
+stayed off, pg stayed near avdd, and xmbt gave nc almost nothing. The kick
+only moved current from pg into ng, which the diode xmn2 took, so the state
+held until the detector output ny fell and the kick grew. This is a second,
+slowly leaking state and not a slow node. A second kick device (xmkc) now
+lifts nc from avdd while nx is high, and is off (gate near 10 mV) once the
+cell runs. The rest is gone, and avdd - vrefp settles within 1% in 19.8 us at
+tt (run ``signoff sim signoff/gwalt.toml startup``, schematic).
+
+1.17 A long regular-Vt diode has no valid model at ss
+-----------------------------------------------------
+
+An nfet_01v8 of 0.42/20 for the nc bias stopped the ss run of ``make fit``
+with "Pclm is not positive" in its model bin. It is 0.42/15, a size the kit
+simulates at all five corners.
+
+1.18 A larger K2 slowed the pMOS reference at ss
+------------------------------------------------
+
+With K1 and K2 at six and 48 units, the cell's current crept for 40 us after
+the ramp at ss, 1.7 V and 0 C, and startup_p came out at 50.0 us. Four and 32
+units settle within 1% in 31.0 us there (run startup at ss). K1 stays the
+largest share after the sensing devices and xmn2 (table 2.3).
+
+1.19 The block runner read an echo as an error
+----------------------------------------------
+
+benches/blocks/ref_op.sp echoed "error at 60 us", and gwalt.blocks fails a run
+whose output holds the word error. The line now reads "deviation at 60 us".
+
+1.20 Rz could not be drawn at 0.3 um
+------------------------------------
+
+The zero resistor of the Miller loop was 8/0.3 in the schematic. Its body
+is under the kit's 0.35 um minimum for the high-resistance poly (P+ poly.1a),
+and Magic's generator leaves a sliver of resistor poly past the head that
+fails the same rule for every length under 0.51 um. Rz became 9.1/0.52,
+which gives the 64.6 ohm of the first size at tt because the heads dominate
+(it is now 6/0.52, section 1.23).
+
+1.21 Generated pieces overlapped as cells
+-----------------------------------------
+
+The pieces of each row share their guard rings, and Magic refused the
+partial overlap of the rings between subcells (66 errors). The core is drawn
+in a draft cell and flattened into gwalt_core before the GDS is written, so
+the shared rings merge.
+
+1.22 The TIA's stage 2 and the regulator spread the bandwidth
+-------------------------------------------------------------
+
+With vset held at half of V0, 30 mismatch samples at tt gave a bandwidth
+sigma of 11.5 MHz on 440 MHz (2.6%) and a rail sigma of 12.3 mV (run trim,
+schematic). The loop's gain-bandwidth follows the current of stage 2, and the
+2.2/0.15 and 4/0.15 nMOS of that stage had threshold sigmas near 10 and 7 mV.
+In the regulator the fold sinks reach the rail with a gain of 5, so their
+0.85 mV counted as much as the input pair's 3.5 mV.
+
+The shares were found by sensitivity. A source in series with each gate was
+stepped by +-5 mV in one run at tt, and the change of bandwidth (or of the
+rail) was multiplied by the device's threshold sigma from the kit's
+coefficient over the square root of its area. Only vth0 mismatch is counted
+this way, so the sums read 20 to 25% under the 30-sample figures for the TIA
+and agree within 0.3 mV for the regulator.
+
+The table gives each device's share of the bandwidth sigma, in percent of the
+bandwidth, before and after the change.
+
+======== ================= ================= ==============
+Device   Before            After             Size after
+======== ================= ================= ==============
+xp2      0.97              0.66              46/0.5, nf=8
+xn2      0.90              0.41              12/0.45, nf=2
+xnl2     0.72              0.18              6.6/0.45, nf=2
+xp1      0.35              0.23              unchanged
+xpl1     0.30              0.26              unchanged
+xn1      0.16              0.11              unchanged
+xp3      0.13              0.11              unchanged
+xn3      0.05              0.00              unchanged
+Sum      1.59              0.88
+======== ================= ================= ==============
+
+The stage-2 nMOS grew nine times in area at the same W/L, and xp2 2.8 times
+at a longer L, which keeps its current within 12%. The larger gates raised
+the loop's gain-bandwidth, so each Miller MIM first grew from 25 x 23.5 to
+25 x 27 um, which brought the schematic's peaking back to 0.29 dB at tt
+(section 1.23 gives the final values). The rail sensitivity of the bandwidth
+rose from 0.61 to 0.72 MHz per mV.
+
+In gwalt_ldo the input pair went from 10/1 to 40/2, the fold sinks from 8/2
+to 16/4 and the mirror from 8/1 to 32/4, each at its old W/L. The summed
+rail sigma fell from 13.0 to 5.2 mV. The loop's phase margin is 85.9
+degrees at tt (run regloop).
+
+Over 30 samples at tt with vset held, the bandwidth sigma is now 5.78 MHz on
+416.9 MHz (1.39%) and the rail's 3.8 to 5.2 mV, on the extracted core (run
+``signoff run``, trim bench, ``trim.bw_held_mhz``).
+
+1.23 The extracted core peaked at 0.6 dB
+----------------------------------------
+
+The first drawn core gave 0.59 dB of peaking at tt against 0.23 dB on the
+schematic, and 1.04 to 1.11 dB at ff with the resized stage 2. The Miller
+MIMs lie on met3 over the rows, and their bottom plates carried out. Over
+the metal2 tracks of n1 that made 10.8 fF from out to n1, which is a path
+around two inverting stages and so adds in phase. The plates were swapped
+(bottom plate at nz, top plate at out), which leaves 8.9 fF from n1 to nz, a
+Miller path around stage 2 that damps. Rz went from 64.6 to about 97 ohm
+(6/0.52), which sets the zero against the output pole that the wiring
+lowers, and each Miller MIM became 25 x 24 um (2.4 pF in all). The extracted
+channel then gives 416 MHz and 0.25 dB at tt, 512 MHz and 0.71 dB at ff, and
+331 MHz at ss (run ``signoff run``).
+
+1.24 The refitted law asked the network to add VBG
+--------------------------------------------------
+
+The first refit after the new references swept the schematic core with the
+resized stage 2 and gave Ntau 0.203, Ptau 0.980 and a VBG term of -0.18, which
+the network cannot make because its VBG branch only subtracts
+(``python3 -m gwalt.sumnet`` found no counts). The fit now sweeps the
+extracted core (``make fit`` draws and extracts it first), and a law whose
+VBG term would fall below zero is fitted again on the line where that term
+is zero. On the extracted core the free fit holds: Ntau 0.471, Ptau 1.103,
+K 0.114, and the regenerated network realises Ntau 0.471, Ptau 1.103 and
+K 0.115. Compensated bandwidth over process is 410 to 419 MHz, a ratio of
+1.022, against 1.495 with vset held (run ``signoff run``, spread).
+
+1.25 Buffer offsets brought the rail error to its limit
+-------------------------------------------------------
+
+With the new law the rail error after trim reached -12.72 mV at 3 sigma of
+30 samples. The trim brings the rail onto the law of the MON readings within
+1.8 mV (sigma), but MON_REFN and MON_REFP read the buffered references,
+whose systematic offsets moved vrefn by +2.4 mV and avdd - vrefp by
+-2.4 mV at tt. gwalt_opamp's load ran at 2 uA a square against 0.25 uA a square in its output device, so the
+first stage settled off the mirror voltage. The load is now 8/4 in two
+fingers, at the output device's density, and the systematic offset is
+0.2 mV. The rail error after trim is -8.8 to +7.7 mV at 3 sigma (run
+``signoff run``). The network's aim under V0 for the amplifiers' offset fell
+from 6.8 to 1.3 mV.
+
+1.26 Open: trimmed bandwidth spread
+-----------------------------------
+
+The trimmed bandwidth of the 30 trim samples has a sigma/mean of 0.0206
+against 0.02 (run ``signoff run``, extracted core). The same design with
+another set of network counts, which changes the draws of the devices that
+follow the network, gave 0.0176, so the row sits on its limit within the
+spread of a 30-sample estimate. The rail error of the references, 0.471 times
+the 6.3 mV of vrefn and 1.103 times the 7.9 mV of avdd - vrefp, is 9.1 mV,
+or 6.6 MHz at 0.72 MHz per mV. The TIA and regulator add 5.8 MHz with vset
+held. The next step is the pMOS reading, whose slope in the law is the
+larger. The row is listed in signoff/pending.
+
+1.27 Open: pMOS reference drift at fs
+-------------------------------------
+
+The former pairs' wide-side current, a difference of a pMOS and an nMOS
+mirror, fell with temperature relative to Ip, and the pair lengths had been
+set with that term in. Without it each step is nUT ln(ratio) alone. The
+wide side's leg was raised from 0.5 to about 0.78 Ip, which brings the drift
+at tt from +13.9 to +7.4 mV, but at fs avdd - vrefp still rises 34.2 mV from
+0 to 70 C against 2.7 mV before (table 2.2). With Ptau near 1 the rail
+follows it. The trim is made at one temperature and does not remove it.
 
 2 Recorded runs
 ===============
@@ -155,24 +350,24 @@ schematic at 1.8 V with typical passives.
 
 ``make tia-temp`` runs benches/blocks/tia_ac.sp, the TIA core with its
 replica, the photodiode and the limiter loads, with the rail held at
-V0 = 1.35 V. The rail does not follow the references here, so the table
-shows the TIA's own drift. The table gives bandwidth and peaking at each
-process corner.
+V0 = 1.35 V. The core is the schematic without wire loads. The rail does not
+follow the references here, so the table shows the TIA's own drift. The
+table gives bandwidth and peaking at each process corner.
 
 ======== ============== ============== ============== ====================
 Process  0 C            27 C           70 C           Zt, 0 to 70 C
 ======== ============== ============== ============== ====================
-tt       413 MHz, 0.18  423 MHz, 0.21  423 MHz, 0.22  60.01 to 60.21 dBohm
-ss       301 MHz, 0.01  332 MHz, 0.07  361 MHz, 0.16  59.92 to 60.14 dBohm
-ff       461 MHz, 0.14  453 MHz, 0.13  434 MHz, 0.10  60.03 to 60.21 dBohm
-sf       331 MHz, 0.00  355 MHz, 0.03  374 MHz, 0.08  59.98 to 60.19 dBohm
-fs       476 MHz, 0.42  471 MHz, 0.40  452 MHz, 0.32  60.02 to 60.20 dBohm
+tt       395 MHz, 0.00  421 MHz, 0.04  440 MHz, 0.09  59.99 to 60.23 dBohm
+ss       291 MHz, 0.00  336 MHz, 0.01  381 MHz, 0.10  59.79 to 60.11 dBohm
+ff       461 MHz, 0.01  466 MHz, 0.01  460 MHz, 0.02  60.09 to 60.30 dBohm
+sf       275 MHz, 0.00  322 MHz, 0.00  369 MHz, 0.00  59.94 to 60.21 dBohm
+fs       488 MHz, 0.16  493 MHz, 0.19  486 MHz, 0.20  60.00 to 60.22 dBohm
 ======== ============== ============== ============== ====================
 
-Peaking is in dB. At a held rail the bandwidth moves by at most 60 MHz over
-0 to 70 C at any process, against 139 MHz between ss and fs at 27 C. The law
-carries process only, and the ac bench of the whole channel holds the
-temperature corners (section 3).
+Peaking is in dB. At a held rail the bandwidth moves by up to 94 MHz over
+0 to 70 C (sf), against 171 MHz between sf and fs at 27 C. The law carries
+process only, and the ac bench of the whole channel holds the temperature
+corners.
 
 2.2 Reference drift
 -------------------
@@ -184,16 +379,138 @@ by a follower gate, at 0, 27 and 70 C. The table gives the drift from 0 to
 ======== ======================= =========================
 Process  vrefn drift (spread)    avdd - vrefp drift (spread)
 ======== ======================= =========================
-tt       -0.44 mV (1.31 mV)      -6.57 mV (8.60 mV)
-ss       +0.44 mV (1.36 mV)      -7.12 mV (8.63 mV)
-ff       -0.59 mV (1.41 mV)      -3.40 mV (7.78 mV)
-sf       +0.82 mV (1.63 mV)      -13.3 mV (13.3 mV)
-fs       -1.30 mV (1.71 mV)      +2.71 mV (7.55 mV)
+tt       +5.14 mV (5.14 mV)      +7.40 mV (9.76 mV)
+ss       +6.05 mV (6.05 mV)      +6.12 mV (8.26 mV)
+ff       +4.95 mV (4.95 mV)      +17.05 mV (17.67 mV)
+sf       +6.65 mV (6.65 mV)      +5.24 mV (7.54 mV)
+fs       +3.96 mV (3.96 mV)      +34.20 mV (34.20 mV)
 ======== ======================= =========================
 
-With Ptau near 1 the pMOS reference's worst spread (13.3 mV at sf) moves the
-rail by about as much, well inside the trim step count but not removed by
-the trim, which is made at one temperature.
+2.3 Reference mismatch by device
+--------------------------------
+
+Each device's share comes from the DC sensitivity of the reading to a shift
+of its threshold (delvto of 2 mV, both signs, all devices of a group
+together, the group's sensitivity shared equally among its devices) times
+the kit's sigma for that device, 5.5, 10.9, 3.4 and 5.9 mV um over sqrt(W L)
+for nfet_01v8_lvt, pfet_01v8_lvt, nfet_01v8 and pfet_01v8. The sum is checked
+against 30 samples of run refstart. The table gives the groups above 1 mV, at
+tt.
+
+======================= ============ =========== =====================
+Reference and group     Before       After       Role
+======================= ============ =========== =====================
+vrefn, xmn4             9.70 mV      4.97 mV     sensing devices
+vrefn, xmp1             8.57 mV      0.09 mV     K1 feed
+vrefn, xmn1             8.31 mV      0.31 mV     K1
+vrefn, xmp6, xmp7       5.47, 5.29   0.42, 0.42  diode-side legs
+vrefn, xmp2             4.24 mV      0.99 mV     pMOS mirror diode
+vrefn, xmt1, xmt2       4.06, 3.87   0.24, 0.25  tails
+vrefn, xmn6, xmn7       1.95, 2.03   1.39, 1.43  diode sides
+vrefn, total            18.8 mV      5.57 mV     30 samples: 15.8, 5.62
+vsgp, xmn1              52.8 mV      1.05 mV     K1 feed
+vsgp, xmp1              27.3 mV      2.47 mV     K1
+vsgp, xmn2              15.2 mV      3.08 mV     nMOS mirror diode
+vsgp, xmi1 to xmi4      10.4 to 11.9 1.19 to 1.28 diode-side sinks
+vsgp, xmp4              10.7 mV      2.82 mV     sensing devices
+vsgp, xmt1 to xmt4      4.5 to 5.2   (removed)   tails
+vsgp, xmb1 to xmb4      2.7 to 3.4   1.17 to 1.32 diode sides
+vsgp, total             67.1 mV      6.84 mV     30 samples: 82.0, 7.64
+======================= ============ =========== =====================
+
+2.4 Crossed corners
+-------------------
+
+The crossings bench runs the ac response of the whole channel, with the
+extracted core, at four corners that move supply, temperature or passives
+against the process of the slow and fast corners. Its rows hold each
+figure within the limits of zt, bw and tia_peaking at every crossing. The
+table gives the figures of run ``signoff run``.
+
+==================== ============ ========= =========
+Crossing             Zt (dBohm)   BW (MHz)  Peak (dB)
+==================== ============ ========= =========
+ss 1.7 V 0 C low     58.54        459.1     0.48
+ff 1.7 V 70 C high   61.39        379.1     0.06
+ss 1.7 V 70 C high   61.25        381.6     0.12
+ff 1.9 V 0 C low     58.73        455.5     0.35
+==================== ============ ========= =========
+
+Every row holds. Zt follows Rf, a res_high_po resistor, so it falls with
+res low and with cold. ss at 0 C with res low gives 58.54 dBohm, 0.04 dB
+above the bound. Zt is centred on 60.08 dBohm at tt and cannot move either
+way without losing one of the two res corners, which are 2.86 dB apart.
+
+2.5 Block benches at the crossings
+----------------------------------
+
+``make crossings-blocks`` runs the shortest bench of each block once at each
+crossing: ref_drift, summer_op and tia_ac (schematic). ref_drift and tia_ac
+sweep 0, 27 and 70 C themselves, and the table takes their line at the
+crossing's temperature. summer_op holds AVDD at 1.8 V and feeds the summer
+fixed readings, and tia_ac holds the rail at V0 = 1.35 V, so neither follows
+the crossing's supply.
+
+==================== ======== ========== ========= ==============================
+Crossing             vrefn    avdd-vrefp LSB (mV)  TIA, rail at V0
+                     (V)      (V)
+==================== ======== ========== ========= ==============================
+ss 1.7 V 0 C low     0.9168   1.0575     2.98      58.44 dBohm, 362 MHz, 0.04 dB
+ff 1.7 V 70 C high   0.8243   0.9134     2.99      61.40 dBohm, 391 MHz, 0.00 dB
+ss 1.7 V 70 C high   0.9228   1.0636     2.99      61.22 dBohm, 318 MHz, 0.00 dB
+ff 1.9 V 0 C low     0.8254   0.8944     2.98      58.76 dBohm, 550 MHz, 0.14 dB
+==================== ======== ========== ========= ==============================
+
+The references carry no poly resistor, so the two ss crossings read alike
+at the same temperature. The summer's steps stay between 2.93 and 3.02 mV
+of vset, 6 mV of rail. With the rail held at V0 the TIA reaches 318 MHz at
+ss, 70 C and res high, against 382 MHz in the channel, whose rail rises.
+
+2.6 Supply transfer
+-------------------
+
+benches/supply.sp drives the supply ahead of the 2 ohm bond wire and grid
+with the channel dark, and refers each transfer to the macro's own AVDD.
+``make supply`` runs it at the five corners. The table gives the transfers
+in dB (schematic references and regulator, extracted core).
+
+======== ======== ======== ======== =========== =========== ===========
+Corner   Rail     Rail     Rail     OUT - REF   OUT - REF   OUT - REF
+         1 MHz    5 MHz    50 MHz   1 MHz       5 MHz       50 MHz
+======== ======== ======== ======== =========== =========== ===========
+tt       -4.63    -3.29    -3.66    -39.22      -24.29      -15.03
+ss       -4.31    -3.47    -3.83    -36.59      -22.45      -14.66
+ff       -4.88    -3.31    -3.67    -42.13      -26.76      -15.79
+sf       -3.66    -3.25    -3.47    -37.43      -23.52      -14.35
+fs       -4.92    -3.06    -3.51    -40.35      -24.86      -15.55
+======== ======== ======== ======== =========== =========== ===========
+
+The regulator's loop crosses unity near 0.35 MHz (run regloop), so it gives
+no rejection in the band of the table. There the rail follows AVDD through
+the pass device, whose gate follows AVDD only in part, into the TIA load and
+the 20 pF of decoupling. OUT and the replica's output follow the rail alike.
+REF passes it below the 16 MHz corner of the replica filter, so OUT - REF
+rejects the rail by 35 dB at 1 MHz and by only 11 to 12 dB at 50 MHz.
+
+2.7 Drawn core
+--------------
+
+``make layout`` draws gwalt_core with Magic's device generators from
+layout/gwalt_core.tcl, and ``signoff run signoff/gwalt_core.toml`` checks it
+alone. The first, second and third stages lie in six rows, nMOS and pMOS,
+each set ABBA with the replica and closed by a dummy at both ends. The four
+Miller capacitors lie on met3 over the rows, those of the TIA on the left,
+with their bottom plates at nz. The core is 7981 um2, and DRC (KLayout and
+Magic) and LVS are clean. The dark OUT-REF offset of the extracted core,
+fed from a 2 ohm regulator model, is -11.6 to +13.6 mV as mean minus and
+plus 3 sigma of 30 samples at tt (run ``signoff sim
+signoff/gwalt_core.toml coreoffset``), and -10.0 to +10.5 mV in the whole
+channel (run ``signoff run``, offset).
+
+The planted fault tests/cases/rf_split.patch draws the TIA's Rf in two
+series halves with their own heads. LVS still matches, and the extracted
+channel gives 62.80 dBohm at tt on the first drawn core, so zt fails. The
+fault is caught on the present core (run ``signoff run --only faults``).
 
 3 Observations
 ==============
@@ -201,11 +518,72 @@ the trim, which is made at one temperature.
 3.1 The pMOS buffer's loop closes partly through the supply
 -----------------------------------------------------------
 
-sumloop prints 31 to 34 dB of low-frequency loop gain for the vrefp buffer
-against 50 to 58 dB for the other three (run ``signoff run``, every corner). The
-amplifier alone has about 66 dB there. The injection moves the rail through
-the summing amplifier and the regulator, the TIA's current follows the rail,
-and the 2 ohm supply resistance turns that into 25 mV of AVDD for each volt
-at the buffer's output. vrefp is referred to AVDD, so it moves with it, and
-this second path caps the loop gain near 32 dB. The phase margin stays above
-87 degrees.
+sumloop prints 29.7 to 32.5 dB of low-frequency loop gain for the vrefp
+buffer against 51 to 58 dB for the other three (run ``signoff run``, every
+corner). The amplifier alone has about 66 dB there. The injection moves the
+rail through the summing amplifier and the regulator, the TIA's current
+follows the rail, and the 2 ohm supply resistance turns that into about
+30 mV of AVDD for each volt at the buffer's output. vrefp is referred to
+AVDD, so it moves with it, and this second path caps the loop gain near
+1/0.03. With Ptau at 1.10 and the resized TIA the cap fell under the bench's
+30 dB floor at sf (29.7 dB), where the margin is withheld, and sum_pm is
+listed in signoff/pending. The margins measured at the other loops and
+corners are 84.7 to 107 degrees.
+
+3.2 The off edge overshoots further than the on edge
+----------------------------------------------------
+
+The channel bench prints the worst overshoot of each edge of OUT - REF as
+percent of the swing between the settled levels. The rising edge is the
+photocurrent turning off. The table gives the figures at the five corners
+(run ``signoff run``, extracted core).
+
+======== ========== ============ ============= ========
+Corner   Swing (mV) Rising (%)   Falling (%)   Eye (mV)
+======== ========== ============ ============= ========
+tt       100.6      13.1         5.9           99.5
+ss       112.2      7.2          2.6           105.2
+ff       89.5       16.1         11.0          86.5
+sf       102.5      10.9         7.0           101.9
+fs       98.5       17.9         5.8           97.1
+======== ========== ============ ============= ========
+
+Single pulses of photocurrent with 100 ps edges show that the asymmetry is
+the TIA's own large-signal response. The table gives those runs, made at tt
+on the schematic before the stage-2 resize of section 1.22.
+
+================================== ================ =================
+Run                                On edge (%)      Off edge (%)
+================================== ================ =================
+channel, 10 uA                     8.1              8.8
+channel, 100 uA                    5.2              12.4
+TIA core, rail held, 10 uA         7.4              8.0
+TIA core, rail held, 50 uA         6.1              9.4
+TIA core, rail held, 100 uA        4.8              11.8
+TIA core, rail held, 200 uA        3.2              23.7
+TIA core, 100 uA, 1 ns edges       4.2              8.4
+================================== ================ =================
+
+At 10 uA both edges give the 8% that the 0.27 dB of small-signal peaking
+of that design predicts. With the rail held by a source, the core alone keeps the
+asymmetry, so the regulator, the references and REF are not its cause.
+In the channel the rail dips 9.5 mV on the on edge and rises 4.6 mV on
+the off edge, REF moves by less than 0.4 mV, and together they add 0.4
+to 0.6 mV to each edge.
+
+The loop cannot follow a 100 ps edge, so the input node takes the
+photocurrent on its 205 fF first and moves by 74 mV (on) and 73 mV (off)
+within 0.55 ns. That drives the first two stages far past their small-
+signal range. n1 falls 147 mV on the on edge and rises 180 mV on the off
+edge. On the off edge the first stage's diode load xpl1 drops from 304 to
+56 uA, and the stage's incremental gain rises from 2.2 to 3.5 (forced-input
+sweep of gwalt_tia), while xn2 carries up to 374 uA against 110 uA at rest.
+The loop's gain-bandwidth rises for the length of the kick, which takes
+phase margin away, and the response rings. On the on
+edge xn2 falls to 10 uA and the first stage's gain to 1.8, so the loop
+slows and is better damped than in small signal. No stage leaves
+saturation (the least margin is 0.10 V, on xp1 at the off edge). The
+inverter stages have no tail current to slew against, and their currents
+follow the kick by the square law. Slower edges shrink the kick only a
+little (60 mV at 1 ns), because the input's excursion is set by the
+loop's own response time against the input capacitance.

@@ -57,8 +57,9 @@ items are listed in ``signoff/pending``.
      - Zt has no margin where res low meets 0 C or res high meets 70 C.
      - serious
      - Zt centred at 60.08 dBohm, Rf in segments 1 um wide.
-     - ac bench at the crossings, not run yet
-     - open
+     - crossings bench, rows ``crossings_zt_min`` and ``crossings_zt_max``
+       (58.5 to 61.5 dBohm at four crossings)
+     - covered
    * - 6
      - A dead reference passes the offset, start-up and current rows.
      - serious
@@ -66,8 +67,9 @@ items are listed in ``signoff/pending``.
        vrail before any figure, settling from t = 0 to the last exit from
        the 1% band.
      - ``tests/test_dead_reference.py`` (offset run forced into the zero
-       state), ``tests/test_gate.py``, startup bench
-     - partly covered, the planted start-up fault is listed
+       state), ``tests/test_gate.py``, startup and refstart benches, the
+       planted fault refn_no_kick
+     - covered
    * - 7
      - gwalt_refp copied from gwalt_refn drifts with the pMOS slope.
      - serious
@@ -93,8 +95,10 @@ items are listed in ``signoff/pending``.
      - AVDD cancels from vset at DC only.
      - serious
      - RC low-pass on vset (200 kohm, 8 pF).
-     - AVDD-to-rail transfer at 1 and 5 MHz, not run yet
-     - open
+     - supply bench at every corner, AVDD to rail and to OUT - REF at 1, 5
+       and 50 MHz (design notes, section 2)
+     - run, the rail follows AVDD within 5 dB above the regulator's
+       0.35 MHz crossover
    * - 11
      - A reset puts the trim back to code 16.
      - serious
@@ -103,6 +107,50 @@ items are listed in ``signoff/pending``.
      - ``tests/test_trim.py`` at code 21, logic bench not built yet
      - partly covered
    * - 12
+     - gwalt_refp's mismatch is a gain of its current split. Each wide
+       device ran on the difference of its tail and its sink, so mirror
+       errors reached vsgp multiplied by 4 to 5 (sigma 66 mV).
+     - blocking
+     - Each wide device is fed from its own mirror leg, then both references
+       are sized for mismatch and the law is fitted again.
+     - row ``bw_mismatch`` on the trim bench, 30 samples at tt, with the
+       sigma of each reading printed beside it (``trim.vrefn_mv``,
+       ``trim.vsgp_mv``)
+     - partly covered, sigmas of 6.3 and 7.9 mV over the 30 trim samples,
+       ``bw_mismatch`` at 0.0206 is listed in ``signoff/pending``
+   * - 13
+     - The TIA's own mismatch, mostly stage 2, nearly fills the trimmed
+       bandwidth budget.
+     - serious
+     - Stage 2 at 5.4, 23 and 3 um2 with a larger Miller pair, and the
+       regulator's pair, fold sinks and mirror four to eight times larger.
+     - ``trim.bw_held_mhz`` over the same 30 samples, 1.39% of the mean on
+       the extracted core (design notes, section 1.22)
+     - covered
+   * - 14
+     - The trim procedure accepts swapped MON_REFN and MON_REFP at real
+       corners.
+     - serious
+     - Readings at two supplies, MON_REFP must follow AVDD one to one.
+     - swap tests from the fitted readings at every corner and supply, not
+       built yet
+     - open, comes with the finished trim procedure
+   * - 15
+     - gwalt_ctrl cannot act in operating-point benches.
+     - serious
+     - The trim bench becomes a transient with gwalt_ctrl in d_cosim.
+     - trim rows with the register in the loop, logic fault, not built yet
+     - open, comes with the logic
+   * - 16
+     - The planned faults do not test what the plan claimed.
+     - serious
+     - The layout fault splits Rf into two series halves, one circuit fault
+       drops gwalt_refn's start-up kick and one drops a Miller MIM.
+     - ``[[fault]]`` entries rf_split (fails zt on the extracted channel)
+       and refn_no_kick (fails ref_startup), the Miller fault comes with the
+       model
+     - partly covered
+   * - 17
      - The procedure reads AVDD outside the chip, so supply drop becomes
        rail error (7 mV from the macro's own current through 2 ohm).
      - serious

@@ -8,11 +8,12 @@ import re
 
 from gwalt import spice
 
-PARENTS = ("benches/gwalt_harness.spice", "circuits/gwalt_summer.spice",
-           "circuits/gwalt_core.spice")
+PARENTS = ("benches/gwalt_harness.spice", "circuits/gwalt_summer.spice")
 TOP = "circuits/gwalt_top.spice"
 LEAVES = ("gwalt_refn", "gwalt_refp", "gwalt_opamp", "gwalt_sumbias", "gwalt_sumnet",
-          "gwalt_trimbuf", "gwalt_ldo", "gwalt_tia")
+          "gwalt_trimbuf", "gwalt_ldo", "gwalt_core")
+# The drawn core's schematic needs the TIA beside it.
+SCHEMATICS = {"gwalt_core": ("circuits/gwalt_core.spice", "circuits/gwalt_tia.spice")}
 SUMMER_OUTPUT = "code4 code3 code2 code1 code0 vset mon_refn"
 
 
@@ -39,13 +40,18 @@ def leaf_includes(netlist):
     """The netlist given to the bench, then the schematic of every leaf it lacks.
 
     A command bench is handed the netlist of its own cell only; the other
-    leaves of the channel come from their schematics in circuits/.
+    leaves of the channel come from their schematics in circuits/. A leaf
+    that the netlist defines, such as the extracted core, is never included
+    again.
     """
     with open(netlist) as handle:
-        defined = set(re.findall(r"^\s*\.subckt\s+(\S+)", handle.read(), re.I | re.M))
+        defined = {name.lower() for name in
+                   re.findall(r"^\s*\.subckt\s+(\S+)", handle.read(), re.I | re.M)}
     lines = [".include %s" % netlist]
-    lines += [spice.include("circuits/%s.spice" % cell) for cell in LEAVES
-              if cell not in {name.lower() for name in defined}]
+    for cell in LEAVES:
+        if cell not in defined:
+            paths = SCHEMATICS.get(cell, ("circuits/%s.spice" % cell,))
+            lines += [spice.include(path) for path in paths]
     return lines
 
 

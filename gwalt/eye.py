@@ -1,12 +1,14 @@
 # ============================================================================
-# eye.py   vertical eye opening of the channel output
+# eye.py   eye opening and edge overshoot of the channel output
 # ============================================================================
 """Vertical eye opening of a two-level waveform against its known bit pattern.
 
 The waveform is sampled once a bit at every phase and every latency in the
 search window, each sample is classed by the bit that was sent, and the
 opening at that phase is the inner distance between the two classes. The
-eye opening is the best opening over phase and latency.
+eye opening is the best opening over phase and latency. The overshoot of
+each edge direction is read at the same phase, as percent of the swing
+between the settled levels.
 """
 
 import argparse
@@ -86,6 +88,63 @@ def opening(times, values, bits, start, period, polarity=1, first=16, latency_bi
     return best
 
 
+def runs(bits):
+    """(first bit, length, value) of every run of equal bits."""
+    found = []
+    index = 0
+    while index < len(bits):
+        end = index
+        while end < len(bits) and bits[end] == bits[index]:
+            end += 1
+        found.append((index, end - index, int(bits[index])))
+        index = end
+    return found
+
+
+def overshoot(times, values, bits, start, period, delay, polarity=1, first=16, settled=4):
+    """Worst overshoot of the rising and of the falling edges, and the swing, in volts.
+
+    The settled levels are the mean samples, at `delay` into the bit, of the
+    last bit of every run of at least `settled` equal bits. Each edge is
+    looked at from the sample of the bit before it to the sample of the
+    first bit of the next run, and its overshoot is how far the waveform
+    passes the level it moves to. The rising edge is the one that moves the
+    waveform up. With the channel bench's polarity of -1 the rising edge of
+    OUT - REF is the photocurrent turning off, and the falling edge the
+    photocurrent turning on.
+    """
+    if polarity not in (1, -1):
+        raise EyeError("polarity must be +1 or -1")
+    bits = numpy.asarray(bits, dtype=int)
+    high_bit = 1 if polarity == 1 else 0
+    samples = {0: [], 1: []}
+    for index, length, bit in runs(bits):
+        when = start + (index + length - 1) * period + delay
+        if index >= first and length >= settled and times[0] <= when <= times[-1]:
+            samples[bit].append(numpy.interp(when, times, values))
+    if not samples[0] or not samples[1]:
+        raise EyeError("no run of %d equal bits of each level after bit %d" % (settled, first))
+    high = numpy.mean(samples[high_bit])
+    low = numpy.mean(samples[1 - high_bit])
+    swing = high - low
+    if swing <= 0:
+        raise EyeError("the settled levels (%.4g and %.4g V) are of the wrong sign" % (high, low))
+    rise, fall = [], []
+    for index, length, bit in runs(bits):
+        begin = start + (index - 1) * period + delay
+        end = start + (index + length) * period + delay
+        if index <= first or end > times[-1]:
+            continue
+        inside = (times >= begin) & (times <= end)
+        if bit == high_bit:
+            rise.append(values[inside].max() - high)
+        else:
+            fall.append(low - values[inside].min())
+    if not rise or not fall:
+        raise EyeError("the waveform holds no edge of each direction after bit %d" % first)
+    return max(rise), max(fall), swing
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="eye opening of a wrdata waveform")
     parser.add_argument("waveform")
@@ -100,11 +159,16 @@ def main(argv=None):
         bits = prbs.prbs7(prbs.LENGTH * args.patterns)
         value, delay = opening(times, values, bits, args.start_ns * 1e-9, prbs.BIT_PERIOD,
                                polarity=args.polarity, first=args.first)
+        rise, fall, swing = overshoot(times, values, bits, args.start_ns * 1e-9, prbs.BIT_PERIOD,
+                                      delay, polarity=args.polarity, first=args.first)
     except EyeError as error:
         print("eye: %s" % error, file=sys.stderr)
         return 1
     print("eye_delay_ps = %.1f" % (delay * 1e12))
     print("%s = %.2f" % (args.name, value * 1e3))
+    print("swing_mv = %.2f" % (swing * 1e3))
+    print("overshoot_rise_pct = %.2f" % (100 * rise / swing))
+    print("overshoot_fall_pct = %.2f" % (100 * fall / swing))
     return 0
 
 

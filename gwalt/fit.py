@@ -3,7 +3,7 @@
 # ============================================================================
 """Ntau and Ptau of the law, fitted on the transistors at 27 C and 1.8 V.
 
-At each process corner the TIA core is swept over its rail, and the rail
+At each process corner the extracted TIA core is swept over its rail, and the rail
 that gives the tt bandwidth at V0 is found by interpolation. The references
 are read at the same corners, and the slopes are the least-squares fit of
 the restoring rails against the reference shifts. The result is written to
@@ -22,6 +22,7 @@ from gwalt import corners, law as lawmodule, spice
 V0 = 1.35
 LSB = 0.006
 VBG = 1.20
+K_FLOOR = 0.0
 RAILS = tuple(round(1.05 + 0.025 * step, 3) for step in range(23))
 CONDITIONS = ".temp 27\n.param vdd=1.8\n.param dvdd=1.8\n"
 
@@ -61,9 +62,26 @@ def slopes(shifts_n, shifts_p, rail_shifts):
     return float(solution[0]), float(solution[1])
 
 
-def core_deck(header):
+def slopes_through(shifts_n, shifts_p, rail_shifts, vrefn_tt, vsgp_tt, total):
+    """Least-squares slopes held to Ntau vrefn_tt + Ptau vsgp_tt = total."""
+    shifts_n = numpy.asarray(shifts_n, dtype=float)
+    shifts_p = numpy.asarray(shifts_p, dtype=float)
+    rhs = numpy.asarray(rail_shifts, dtype=float)
+    if not (len(shifts_n) == len(shifts_p) == len(rhs)) or len(rhs) < 1:
+        raise FitError("the fit needs one or more corners with both shifts and a rail")
+    if vsgp_tt <= 0 or not numpy.all(numpy.isfinite(numpy.concatenate([shifts_n, shifts_p, rhs]))):
+        raise FitError("a shift, rail or reading is not usable")
+    direction = shifts_n - vrefn_tt / vsgp_tt * shifts_p
+    offset = total / vsgp_tt * shifts_p
+    if not numpy.any(direction):
+        raise FitError("the reference shifts cannot set Ntau on the constraint")
+    ntau = float(numpy.dot(direction, rhs - offset) / numpy.dot(direction, direction))
+    return ntau, float((total - ntau * vrefn_tt) / vsgp_tt)
+
+
+def core_deck(header, core):
     lines = ["GWALT core rail sweep", header.rstrip(), CONDITIONS.rstrip()]
-    lines += [spice.include(path) for path in ("circuits/gwalt_tia.spice", "circuits/gwalt_core.spice")]
+    lines.append(".include %s" % core)
     lines += [
         ".param rail=%.3f" % V0,
         "vrail vrail 0 {rail}",
@@ -119,11 +137,13 @@ def read_sweep(path):
     return rails, bandwidths
 
 
-def measure(folder):
+def measure(folder, core):
+    if not os.path.isfile(core):
+        raise FitError("no core netlist at %s, run make layout and signoff extract" % core)
     data = {}
     for process in corners.PROCESSES:
         header = corners.kit_header(process)
-        spice.run(core_deck(header), folder, "sweep_" + process, ())
+        spice.run(core_deck(header, core), folder, "sweep_" + process, ())
         rails, bandwidths = read_sweep(os.path.join(folder, "sweep_%s.log" % process))
         readings = spice.run(reference_deck(header), folder, "refs_" + process, ("vrefn", "vsgp"))
         data[process] = {"rails": rails, "bw_mhz": bandwidths, **readings}
@@ -137,12 +157,21 @@ def fit(data):
     others = [process for process in corners.PROCESSES if process != "tt"]
     restoring = {process: crossing(data[process]["rails"], data[process]["bw_mhz"], target)
                  for process in others}
-    ntau, ptau = slopes([data[process]["vrefn"] - tt["vrefn"] for process in others],
-                        [data[process]["vsgp"] - tt["vsgp"] for process in others],
-                        [restoring[process] - V0 for process in others])
+    shifts_n = [data[process]["vrefn"] - tt["vrefn"] for process in others]
+    shifts_p = [data[process]["vsgp"] - tt["vsgp"] for process in others]
+    rail_shifts = [restoring[process] - V0 for process in others]
+    ntau, ptau = slopes(shifts_n, shifts_p, rail_shifts)
     constant = ntau * tt["vrefn"] + ptau * tt["vsgp"] - V0
+
+    # The network can only subtract VBG, so a law that would add it is
+    # fitted again on the line where the VBG term is zero.
+    if constant < K_FLOOR * VBG:
+        ntau, ptau = slopes_through(shifts_n, shifts_p, rail_shifts, tt["vrefn"], tt["vsgp"],
+                                    V0 + K_FLOOR * VBG)
+        constant = ntau * tt["vrefn"] + ptau * tt["vsgp"] - V0
     return {
-        "generated_by": "python3 -m gwalt.fit (schematic, 27 C, 1.8 V, typical passives)",
+        "generated_by": "python3 -m gwalt.fit (extracted core, schematic references, "
+                        "27 C, 1.8 V, typical passives)",
         "v0": V0, "ntau": ntau, "ptau": ptau, "vrefn_tt": tt["vrefn"], "vsgp_tt": tt["vsgp"],
         "lsb": LSB, "k": constant / VBG, "bw_target_mhz": target,
         "restoring_rail": restoring,
@@ -155,9 +184,10 @@ def main(argv=None):
     parser = argparse.ArgumentParser(description="fit Ntau and Ptau from transistor sweeps")
     parser.add_argument("--folder", default="build/fit")
     parser.add_argument("--out", default=lawmodule.LAW_FILE)
+    parser.add_argument("--core", default="build/extracted/gwalt_core.spice")
     args = parser.parse_args(argv)
     try:
-        result = fit(measure(os.path.abspath(args.folder)))
+        result = fit(measure(os.path.abspath(args.folder), os.path.abspath(args.core)))
     except (OSError, FitError, spice.SpiceError, corners.HeaderError) as error:
         print("fit: %s" % error, file=sys.stderr)
         return 1

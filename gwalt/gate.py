@@ -137,8 +137,13 @@ def main(argv=None):
             bits = eye.prbs.prbs7(eye.prbs.LENGTH * 2)
             value, delay = eye.opening(times, values, bits, 5e-9, eye.prbs.BIT_PERIOD,
                                        polarity=-1, first=eye.prbs.LENGTH)
+            rise, fall, swing = eye.overshoot(times, values, bits, 5e-9, eye.prbs.BIT_PERIOD, delay,
+                                              polarity=-1, first=eye.prbs.LENGTH)
             figures["eye_mv"] = value * 1e3
             figures["eye_delay_ps"] = delay * 1e12
+            figures["swing_mv"] = swing * 1e3
+            figures["overshoot_rise_pct"] = 100 * rise / swing
+            figures["overshoot_fall_pct"] = 100 * fall / swing
         for name in args.worst:
             figures = worst(figures, name)
         if args.gain_floor is not None:

@@ -34,9 +34,9 @@ VREFN_TT = 0.89
 # pair and tail need about 0.6 V at ss and 0 C, and its lvt pMOS load leaves room to 1.2 V
 INPUT_CM = (0.70, 1.1)
 # Systematic offset of the amplifiers, as rail at tt and code 16. The network
-# aims this far under V0. Run spread at tt gave a rail 7.03 mV over the counts'
-# own figure for one set of counts and 6.63 mV over it for another.
-AMPLIFIER_OFFSET = 6.8e-3
+# aims this far under V0. With the loads at the output stage's current
+# density, the trim run at tt gave a rail 1.3 mV over the counts' own figure.
+AMPLIFIER_OFFSET = 1.3e-3
 BRANCHES = (
     ("f", "sum_out", "sum_inn", "feedback"),
     ("p", "refp_buf", "sum_inn", "pMOS reading"),

@@ -74,3 +74,48 @@ def test_fit_end_to_end_on_made_up_sweeps():
     assert result["ntau"] == pytest.approx(0.9, abs=1e-6)
     assert result["ptau"] == pytest.approx(1.2, abs=1e-6)
     assert result["k"] == pytest.approx((0.9 * 0.89 + 1.2 * 1.05 - fit.V0) / 1.2)
+
+
+def test_slopes_through_keep_the_constraint_and_recover_a_law_on_it():
+    vrefn_tt, vsgp_tt, total = 0.88, 0.97, 1.35
+    ntau = 0.4
+    ptau = (total - ntau * vrefn_tt) / vsgp_tt
+    shifts_n = [0.044, -0.054, -0.065, 0.065]
+    shifts_p = [0.081, -0.078, 0.132, -0.125]
+    rails = [ntau * n + ptau * p for n, p in zip(shifts_n, shifts_p)]
+    got_n, got_p = fit.slopes_through(shifts_n, shifts_p, rails, vrefn_tt, vsgp_tt, total)
+    assert got_n == pytest.approx(ntau, abs=1e-9)
+    assert got_p == pytest.approx(ptau, abs=1e-9)
+    assert got_n * vrefn_tt + got_p * vsgp_tt == pytest.approx(total, abs=1e-12)
+
+
+def test_slopes_through_without_shifts_fail():
+    with pytest.raises(fit.FitError):
+        fit.slopes_through([0.0, 0.0], [0.0, 0.0], [0.01, 0.02], 0.88, 0.97, 1.35)
+    with pytest.raises(fit.FitError):
+        fit.slopes_through([0.01], [0.02, 0.03], [0.01], 0.88, 0.97, 1.35)
+
+
+def test_a_law_that_would_add_vbg_is_held_to_a_zero_vbg_term():
+    data = made_up_data(ntau=0.2, ptau=0.98)
+    result = fit.fit(data)
+    assert result["k"] == pytest.approx(0.0, abs=1e-9)
+    tt = data["tt"]
+    assert result["ntau"] * tt["vrefn"] + result["ptau"] * tt["vsgp"] == pytest.approx(fit.V0)
+
+
+def made_up_data(ntau, ptau, vrefn=0.89, vsgp=1.05):
+    truth = {"ss": (0.045, 0.081), "ff": (-0.055, -0.081), "sf": (-0.062, 0.143),
+             "fs": (0.062, -0.147), "tt": (0.0, 0.0)}
+    data = {}
+    for process, (shift_n, shift_p) in truth.items():
+        restoring = fit.V0 + ntau * shift_n + ptau * shift_p
+        rails = [1.0 + 0.05 * step for step in range(14)]
+        data[process] = {"rails": rails, "bw_mhz": [420 + 800 * (rail - restoring) for rail in rails],
+                         "vrefn": vrefn + shift_n, "vsgp": vsgp + shift_p}
+    return data
+
+
+def test_a_missing_core_netlist_fails(tmp_path):
+    with pytest.raises(fit.FitError):
+        fit.measure(str(tmp_path), str(tmp_path / "gwalt_core.spice"))

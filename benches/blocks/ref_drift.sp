@@ -19,8 +19,8 @@ xloadp avdd_p vrefp avdd_p avdd_p sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.1
 cwn vrefn 0 50f
 cwp vrefp 0 50f
 
-.nodeset v(xrefn.pg)=1.18 v(xrefn.ng)=0.48 v(vrefn)=0.89
-.nodeset v(xrefp.pg)=1.43 v(xrefp.ng)=0.46 v(xrefp.nc)=0.55 v(xrefp.pc)=0.68 v(xrefp.na)=1.47 v(xrefp.nb1)=1.27 v(xrefp.nb2)=1.09 v(xrefp.nb3)=0.92 v(xrefp.nx)=0.01 v(xrefp.ny)=1.78 v(vrefp)=0.76
+.nodeset v(xrefn.pg)=0.95 v(xrefn.ng)=0.48 v(vrefn)=0.88
+.nodeset v(xrefp.pg)=1.45 v(xrefp.ng)=0.46 v(xrefp.nc)=0.63 v(xrefp.pc)=0.68 v(xrefp.na)=1.47 v(xrefp.nb1)=1.27 v(xrefp.nb2)=1.09 v(xrefp.nb3)=0.92 v(xrefp.nx)=0.01 v(xrefp.ny)=1.78 v(vrefp)=0.76
 
 .control
 set num_threads=1

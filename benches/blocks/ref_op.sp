@@ -40,8 +40,8 @@ xloadpr avdd_rp vrefp_r avdd_rp avdd_rp sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 
 cwnr vrefn_r 0 50f
 cwpr vrefp_r 0 50f
 
-.nodeset v(xrefn.pg)=1.18 v(xrefn.ng)=0.48 v(vrefn)=0.89
-.nodeset v(xrefp.pg)=1.43 v(xrefp.ng)=0.46 v(xrefp.nc)=0.55 v(xrefp.pc)=0.68 v(xrefp.na)=1.47 v(xrefp.nb1)=1.27 v(xrefp.nb2)=1.09 v(xrefp.nb3)=0.92 v(xrefp.nx)=0.01 v(xrefp.ny)=1.78 v(vrefp)=0.76
+.nodeset v(xrefn.pg)=0.95 v(xrefn.ng)=0.48 v(vrefn)=0.88
+.nodeset v(xrefp.pg)=1.45 v(xrefp.ng)=0.46 v(xrefp.nc)=0.63 v(xrefp.pc)=0.68 v(xrefp.na)=1.47 v(xrefp.nb1)=1.27 v(xrefp.nb2)=1.09 v(xrefp.nb3)=0.92 v(xrefp.nx)=0.01 v(xrefp.ny)=1.78 v(vrefp)=0.76
 
 .control
 set num_threads=1
@@ -95,7 +95,7 @@ let enend = en[last]
 let epend = ep[last]
 meas tran tsn when en=0.01 cross=last
 meas tran tsp when ep=0.01 cross=last
-echo "error at 60 us   refn $&enend  refp $&epend  (a start-up time counts only below 0.01)"
+echo "deviation at 60 us   refn $&enend  refp $&epend  (a start-up time counts only below 0.01)"
 echo "start-up 1% refn $&tsn s refp $&tsp s"
 .endc
 .end
