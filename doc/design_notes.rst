@@ -78,9 +78,12 @@ The band test uses ``gt``, and the figures at tt are now 13.0 us (vrefn) and
 Windows of 50, 60 and 80 mV about the fitted readings refused 16 of 30
 mismatch samples at tt, whose avdd - vrefp spread with a sigma of 66 mV. The
 corner windows stay at 50, 60 and 80 mV. A run whose deck switches the kit's
-mismatch on gets reference windows of 0.12 and 0.30 V, which hold every
+mismatch on got reference windows of 0.12 and 0.30 V, which held every
 sample, and its rail must lie within 0.10 V of the law on its own readings.
 A reference or rail at either supply lies outside both kinds of window.
+Since the references were sized for mismatch (section 1.15) a mismatch run
+keeps the corner windows for its references, and only its rail is held to
+its own law.
 
 1.9 A reference without its kick still started in the operating point
 ---------------------------------------------------------------------

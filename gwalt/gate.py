@@ -23,12 +23,13 @@ from gwalt import eye, law as lawmodule
 # that the law was fitted on.
 HALF_WIDTH = {"vrefn": 0.05, "vsgp": 0.06, "vrail": 0.08}
 
-# A mismatch sample's references spread far wider than a corner's (run offset
-# at tt, 30 samples: vrefn 0.860 to 0.948 V, avdd - vrefp 0.949 to 1.193 V),
-# so its reference windows hold that spread, and its rail is held instead to
-# the law on its own readings, within the trim range. A reference or rail at
-# either supply still lies 0.4 V or more outside.
-MISMATCH_HALF_WIDTH = {"vrefn": 0.12, "vsgp": 0.30}
+# A mismatch sample's references keep the corner windows (run signoff run,
+# trim at tt, 30 samples: vrefn 0.864 to 0.889 V, avdd - vrefp 0.959 to
+# 0.991 V). Its rail is held instead to the law on its own readings, within
+# the trim range, because the regulator's and amplifiers' offsets move it
+# from the fitted rail. A reference or rail at either supply lies 0.4 V or
+# more outside.
+MISMATCH_HALF_WIDTH = {"vrefn": HALF_WIDTH["vrefn"], "vsgp": HALF_WIDTH["vsgp"]}
 MISMATCH_RAIL = 0.10
 MISMATCH_SWITCH = re.compile(r"^\s*\.param\s+mc_mm_switch\s*=\s*(\S+)", re.I | re.M)
 CHECKS = tuple(HALF_WIDTH)

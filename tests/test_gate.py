@@ -63,18 +63,20 @@ def test_dead_references_fail_at_every_process(tmp_path, capsys):
 
 
 def test_mismatch_sample_passes(tmp_path, capsys):
-    # tt sample 30 of run offset: the widest avdd - vrefp and rail of the 30
-    assert run(tmp_path, capsys, log_text(0.863562, 1.18055, 1.51647), deck=MISMATCH_DECK)[0] == 0
+    # tt sample 17 of the trim run before trim: the widest avdd - vrefp of the 30
+    assert run(tmp_path, capsys, log_text(0.871038, 0.990924, 1.36115), deck=MISMATCH_DECK)[0] == 0
 
 
-def test_mismatch_sample_fails_the_corner_window(tmp_path, capsys):
+def test_former_mismatch_sample_fails_both_windows(tmp_path, capsys):
+    # tt sample 30 of run offset with the former references, 0.21 V off in avdd - vrefp
     assert run(tmp_path, capsys, log_text(0.863562, 1.18055, 1.51647))[0] == 1
+    assert run(tmp_path, capsys, log_text(0.863562, 1.18055, 1.51647), deck=MISMATCH_DECK)[0] == 1
 
 
 def test_mismatch_rail_is_held_to_its_own_law(tmp_path, capsys):
-    rail = law.load().rail(0.863562, 1.18055)
+    rail = law.load().rail(0.871038, 0.990924)
     for offset, expected in ((0.09, 0), (-0.09, 0), (0.11, 1), (-0.11, 1)):
-        text = log_text(0.863562, 1.18055, rail + offset)
+        text = log_text(0.871038, 0.990924, rail + offset)
         assert run(tmp_path, capsys, text, deck=MISMATCH_DECK)[0] == expected
 
 
