@@ -22,7 +22,7 @@ sim:
 # Tests and sign-off
 # ----------------------------------------------------------------------------
 
-test: layout
+test: layout rtl
 	$(PYTHON) -m pytest -q tests
 	@status=0; \
 	for config in $(CONFIGS); do \
@@ -57,6 +57,19 @@ crossings-blocks: headers
 	$(PYTHON) -m gwalt.blocks benches/blocks/ref_drift.sp --crossings
 	$(PYTHON) -m gwalt.blocks benches/blocks/summer_op.sp --crossings
 	$(PYTHON) -m gwalt.blocks benches/blocks/tia_ac.sp --crossings
+
+# ----------------------------------------------------------------------------
+# Trim register for co-simulation
+# ----------------------------------------------------------------------------
+
+.PHONY: rtl
+RTL := rtl/gwalt_ctrl.sv
+
+# The wrapper goes first so that its timescale reaches the register.
+rtl:
+	mkdir -p build/rtl
+	iverilog -g2012 -s gwalt_ctrl_cosim -o build/rtl/gwalt_ctrl_cosim.vvp \
+	    rtl/gwalt_ctrl_cosim.sv $(RTL)
 
 # ----------------------------------------------------------------------------
 # Drawn core

@@ -4,6 +4,7 @@ GWALT ac: transimpedance, bandwidth and peaking of OUT - REF
 * ============================================================================
 .include benches/gwalt_harness.spice
 .include circuits/gwalt_top.spice
+.include benches/gwalt_ctrl_op.spice
 .include circuits/gwalt_summer.spice
 .include circuits/gwalt_core.spice
 .include benches/nodeset.inc
@@ -25,6 +26,7 @@ echo "check_vrail = $&check_vrail"
 
 ac dec 50 1meg 5g
 let ztdb = db(v(out) - v(ref))
+wrdata zt.txt ztdb
 meas ac zmid find ztdb at=10meg
 let target = zmid - 3
 meas ac fbw when ztdb=$&target fall=last

@@ -4,6 +4,7 @@ GWALT offset: dark OUT - REF before trim
 * ============================================================================
 .include benches/gwalt_harness.spice
 .include circuits/gwalt_top.spice
+.include benches/gwalt_ctrl_op.spice
 .include circuits/gwalt_summer.spice
 .include circuits/gwalt_core.spice
 .include benches/nodeset.inc

@@ -4,6 +4,7 @@ GWALT startup: references and rail from a 10 us supply ramp
 * ============================================================================
 .include benches/gwalt_harness.spice
 .include circuits/gwalt_top.spice
+.include benches/gwalt_ctrl_op.spice
 .include circuits/gwalt_summer.spice
 .include circuits/gwalt_core.spice
 

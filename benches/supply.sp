@@ -4,6 +4,7 @@ GWALT supply: AVDD to rail and to OUT - REF, 1 to 50 MHz
 * ============================================================================
 .include benches/gwalt_harness.spice
 .include circuits/gwalt_top.spice
+.include benches/gwalt_ctrl_op.spice
 .include circuits/gwalt_summer.spice
 .include circuits/gwalt_core.spice
 .include benches/nodeset.inc

@@ -2,19 +2,20 @@
 * gwalt_top.spice   GWALT channel, references to TIA core
 * ============================================================================
 
-.subckt gwalt_top avdd avss dvdd dvss vbg in out ref trim4 trim3 trim2 trim1 trim0
-+ mon_refn mon_refp mon_rail mon_avdd
+.subckt gwalt_top avdd avss dvdd dvss vbg in out ref clk rst_n trim_load
++ trim4 trim3 trim2 trim1 trim0 mon_refn mon_refp mon_rail mon_avdd
 
 * threshold references
 xrefn avdd avss vrefn ibias_sum ibias_ldo gwalt_refn
 xrefp avdd avss vrefp gwalt_refp
 
-* trim pins
-xtrim4 dvdd dvss trim4 code4 gwalt_trimbuf
-xtrim3 dvdd dvss trim3 code3 gwalt_trimbuf
-xtrim2 dvdd dvss trim2 code2 gwalt_trimbuf
-xtrim1 dvdd dvss trim1 code1 gwalt_trimbuf
-xtrim0 dvdd dvss trim0 code0 gwalt_trimbuf
+* trim register and ladder drivers
+xctrl dvdd dvss clk rst_n trim_load trim4 trim3 trim2 trim1 trim0 q4 q3 q2 q1 q0 gwalt_ctrl
+xtrim4 dvdd dvss q4 code4 gwalt_trimbuf
+xtrim3 dvdd dvss q3 code3 gwalt_trimbuf
+xtrim2 dvdd dvss q2 code2 gwalt_trimbuf
+xtrim1 dvdd dvss q1 code1 gwalt_trimbuf
+xtrim0 dvdd dvss q0 code0 gwalt_trimbuf
 
 * summing amplifier and regulator
 xsum avdd avss vbg vrefn vrefp code4 code3 code2 code1 code0 vset mon_refn mon_refp ibias_sum

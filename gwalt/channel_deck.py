@@ -15,6 +15,20 @@ LEAVES = ("gwalt_refn", "gwalt_refp", "gwalt_opamp", "gwalt_sumbias", "gwalt_sum
 # The drawn core's schematic needs the TIA beside it.
 SCHEMATICS = {"gwalt_core": ("circuits/gwalt_core.spice", "circuits/gwalt_tia.spice")}
 SUMMER_OUTPUT = "code4 code3 code2 code1 code0 vset mon_refn"
+READINGS = (
+    ("vrefn", "v(xh.xtop.vrefn)"),
+    ("vsgp", "v(avdd) - v(xh.xtop.vrefp)"),
+    ("vrail", "v(xh.xtop.vrail)"),
+    ("vset", "v(xh.xtop.vset)"),
+    ("avdd", "v(avdd)"),
+    ("mon_refn", "v(mon_refn)"),
+    ("mon_refp", "v(mon_refp)"),
+    ("mon_rail", "v(mon_rail)"),
+    ("mon_avdd", "v(mon_avdd)"),
+)
+REGISTER_OP = "benches/gwalt_ctrl_op.spice"
+REGISTER_COSIM = "circuits/gwalt_ctrl.spice"
+REGISTER_COMPILED = "build/rtl/gwalt_ctrl_cosim.vvp"
 
 
 def held_top(vset):
@@ -55,34 +69,58 @@ def leaf_includes(netlist):
     return lines
 
 
-def deck(header, netlist, control, bits=(1, 0, 0, 0, 0), top_text=None, extra=""):
-    """A deck of the channel at 1.8 V and the header's own models."""
+def register_view(view):
+    """The trim register's view: `op` for operating-point decks, `cosim` for a transient.
+
+    The co-simulated view runs the RTL in Icarus through d_cosim, whose
+    compiled simulation is found under the project's root.
+    """
+    if view == "op":
+        return spice.include(REGISTER_OP)
+    if view != "cosim":
+        raise spice.SpiceError("no register view %r" % view)
+    compiled = os.path.join(spice.ROOT, REGISTER_COMPILED)
+    if not os.path.isfile(compiled):
+        raise spice.SpiceError("%s is missing, run make rtl" % REGISTER_COMPILED)
+    with open(os.path.join(spice.ROOT, REGISTER_COSIM)) as handle:
+        text = handle.read()
+    if text.count("$ROOT/" + REGISTER_COMPILED) != 1:
+        raise spice.SpiceError("cannot find the compiled register in %s" % REGISTER_COSIM)
+    return text.replace("$ROOT", spice.ROOT)
+
+
+def deck(header, netlist, control, bits=(1, 0, 0, 0, 0), top_text=None, extra="",
+         register="op", analysis="op", harness_params="", read_at=None):
+    """A deck of the channel at the header's supply, models and conditions.
+
+    `analysis` is the first analysis of the control block. A deck with the
+    co-simulated register runs one analysis only, its transient, and reads
+    the operating values at the time `read_at`.
+    """
     lines = ["GWALT channel run", header.rstrip()] + leaf_includes(netlist)
     lines += [spice.include(path) for path in PARENTS]
     lines.append(top_text if top_text else spice.include(TOP))
+    lines.append(register_view(register))
     lines.append(spice.include("benches/nodeset.inc"))
     lines += [
         "vsupply  supply  0 {vdd}",
         "vdsupply dsupply 0 {dvdd}",
         "iphoto   supply  anode dc 0 ac 1",
         "xh supply dsupply avdd anode out ref mon_refn mon_refp mon_rail mon_avdd gwalt_harness "
-        + " ".join("bit%d=%d" % (4 - index, bit) for index, bit in enumerate(bits)),
+        + " ".join("bit%d=%d" % (4 - index, bit) for index, bit in enumerate(bits))
+        + (" " + harness_params if harness_params else ""),
         extra,
         ".control",
         "set num_threads=1",
-        "op",
-        "let vrefn = v(xh.xtop.vrefn)",
-        "let vsgp = v(avdd) - v(xh.xtop.vrefp)",
-        "let vrail = v(xh.xtop.vrail)",
-        "let vset = v(xh.xtop.vset)",
-        "let avdd = v(avdd)",
-        "let mon_refn = v(mon_refn)",
-        "let mon_refp = v(mon_refp)",
-        "let mon_rail = v(mon_rail)",
-        "let mon_avdd = v(mon_avdd)",
+        analysis,
     ]
-    for name in ("vrefn", "vsgp", "vrail", "vset", "avdd", "mon_refn", "mon_refp", "mon_rail",
-                 "mon_avdd"):
+    for name, expression in READINGS:
+        if read_at is None:
+            lines.append("let %s = %s" % (name, expression))
+        else:
+            lines.append("let wave_%s = %s" % (name, expression))
+            lines.append("meas tran %s find wave_%s at=%g" % (name, name, read_at))
+    for name, _ in READINGS:
         lines.append('echo "%s = $&%s"' % (name, name))
     lines += [control.rstrip(), ".endc", ".end", ""]
     return "\n".join(lines)

@@ -1,16 +1,22 @@
 # ============================================================================
 # trimbench.py   production trim of one mismatch sample
 # ============================================================================
-"""Two runs of one part: read at code 16, trim, and read again at the new code.
+"""The tester's sequence on one part, with gwalt_ctrl in co-simulation.
 
 The supply reaches the macro through 2 ohm shared with 10 mA of other
-receiver blocks, so the macro's own AVDD sits below the tester's. The rail
-error is the rail minus the law evaluated on the reference outputs, both
-before and after trim. The trimmed run also measures the channel's
-bandwidth, and a third run holds vset at the tt set point, so that the
-TIA's and regulator's own spread can be told from the references'. Every
-run must show the same reference voltages, which shows that they carry the
-same mismatch draw.
+receiver blocks, so the macro's own AVDD sits below the tester's. The part is
+read twice in reset (code 16), at the test supply and 100 mV away, and the
+procedure returns the code. A second transient releases the reset with that
+code on TRIM and gives one clock edge, so the register itself sets the
+ladder. The rail error is the rail minus the law evaluated on the reference
+outputs, before and after trim.
+
+The bandwidth is an ac run at the code that the register applied, read back
+from its outputs, because a d_cosim instance runs one analysis only. A last
+run holds vset at the tt set point, so that the TIA's and regulator's own
+spread can be told from the references'. Every run at the test supply must
+show the same reference voltages, which shows that they carry the same
+mismatch draw.
 """
 
 import os
@@ -19,16 +25,57 @@ import sys
 from gwalt import channel_deck, gate, law as lawmodule, spice, trim
 
 FIGURES = ("vrefn", "vsgp", "vrail", "avdd", "mon_refn", "mon_refp", "mon_rail", "mon_avdd")
+REGISTER = tuple("q%d" % bit for bit in (4, 3, 2, 1, 0))
 OTHER_BLOCKS = "iothers avdd 0 10m"
 SAME_DRAW = 0.2e-3
+SAME_RAIL = 1e-3
 BANDWIDTH = ("zt_dbohm", "bw_mhz")
 
 # four-unit divider with the error amplifier on its middle tap
 RAIL_PER_VSET = 2.0
 
+# second supply of the swap check, towards the middle of 1.7 to 1.9 V
+SUPPLY_STEP = 0.1
+SUPPLY_MIDDLE = 1.8
+
+# tester sequence (s): readings 12 us after the start in reset, and 12 us
+# after the clock edge that loads the code
+READ_RESET = 12e-6
+RELEASE = 1e-6
+EDGE = 2e-6
+READ_TRIMMED = 14e-6
+HELD_IN_RESET = "release=1 edge=1"
+STEP = "20n"
+
 
 def bits(code):
     return tuple((code >> shift) & 1 for shift in (4, 3, 2, 1, 0))
+
+
+def applied_code(levels, supply):
+    """The code on the register's outputs, each bit within 10% of a rail."""
+    code = 0
+    for name in REGISTER:
+        level = levels[name] / supply
+        if level > 0.9:
+            bit = 1
+        elif level < 0.1:
+            bit = 0
+        else:
+            raise spice.SpiceError("register output %s at %.3f V is not a logic level"
+                                   % (name, levels[name]))
+        code = 2 * code + bit
+    return code
+
+
+def register_readout(read_at):
+    lines = ["meas tran %s find v(xh.xtop.%s) at=%g" % (name, name, read_at) for name in REGISTER]
+    lines += ['echo "%s = $&%s"' % (name, name) for name in REGISTER]
+    return "\n".join(lines)
+
+
+def second_supply(supply):
+    return supply - SUPPLY_STEP if supply > SUPPLY_MIDDLE - 1e-6 else supply + SUPPLY_STEP
 
 
 def main():
@@ -38,42 +85,70 @@ def main():
         netlist = os.environ["SIGNOFF_NETLIST"]
         folder = os.environ["SIGNOFF_DIR"]
         process = os.environ.get("SIGNOFF_PROCESS", "tt")
+        supply = float(os.environ["SIGNOFF_VDD"])
         law = lawmodule.load()
-
+        mismatch = gate.mismatch_run(header)
         start = lawmodule.CODE_CENTRE
-        before = spice.run(channel_deck.deck(header, netlist, "", bits(start), extra=OTHER_BLOCKS),
-                           folder, "pretrim", FIGURES)
-        failures = gate.windows_fail(before, process, mismatch=gate.mismatch_run(header))
-        if failures:
-            raise spice.SpiceError("; ".join(failures))
-        code = trim.trim_code(before, start, law)
-        after = spice.run(channel_deck.deck(header, netlist, channel_deck.BANDWIDTH, bits(code),
-                                            extra=OTHER_BLOCKS),
-                          folder, "posttrim", FIGURES + BANDWIDTH)
-        held = spice.run(channel_deck.deck(header, netlist, channel_deck.BANDWIDTH, bits(code),
+
+        # readings in reset at both supplies
+        other = spice.run(channel_deck.deck(header, netlist, "", bits(start), extra=OTHER_BLOCKS,
+                                            analysis="alter vsupply dc=%g\nop"
+                                            % second_supply(supply)),
+                          folder, "second_supply", FIGURES)
+        before = spice.run(channel_deck.deck(header, netlist, register_readout(READ_RESET),
+                                             bits(0), extra=OTHER_BLOCKS, register="cosim",
+                                             analysis="tran %s %g" % (STEP, READ_RESET),
+                                             harness_params=HELD_IN_RESET, read_at=READ_RESET),
+                           folder, "pretrim", FIGURES + REGISTER)
+        for run, figures in (("second_supply", other), ("pretrim", before)):
+            failures = gate.windows_fail(figures, process, mismatch=mismatch)
+            if failures:
+                raise spice.SpiceError("%s: %s" % (run, "; ".join(failures)))
+        in_force = applied_code(before, supply)
+        code = trim.trim_code(before, other, start, law)
+
+        # trimmed by the register
+        after = spice.run(channel_deck.deck(header, netlist, register_readout(READ_TRIMMED),
+                                            bits(code), extra=OTHER_BLOCKS, register="cosim",
+                                            analysis="tran %s %g" % (STEP, READ_TRIMMED),
+                                            harness_params="release=%g edge=%g" % (RELEASE, EDGE),
+                                            read_at=READ_TRIMMED),
+                          folder, "posttrim", FIGURES + REGISTER)
+        applied = applied_code(after, supply)
+        response = spice.run(channel_deck.deck(header, netlist, channel_deck.BANDWIDTH,
+                                               bits(applied), extra=OTHER_BLOCKS),
+                             folder, "bandwidth", FIGURES + BANDWIDTH)
+        held = spice.run(channel_deck.deck(header, netlist, channel_deck.BANDWIDTH, bits(applied),
                                            top_text=channel_deck.held_top(law.v0 / RAIL_PER_VSET),
                                            extra=OTHER_BLOCKS),
                          folder, "held", FIGURES + BANDWIDTH)
-        for run, figures in (("posttrim", after), ("held", held)):
+        for run, figures in (("posttrim", after), ("bandwidth", response), ("held", held)):
             for name in ("vrefn", "vsgp"):
                 if abs(figures[name] - before[name]) > SAME_DRAW:
                     raise spice.SpiceError("%s moved %.2f mV in the %s run, not the same draw"
                                            % (name, (figures[name] - before[name]) * 1e3, run))
+        if abs(response["vrail"] - after["vrail"]) > SAME_RAIL:
+            raise spice.SpiceError("the ac run's rail is %.2f mV from the trimmed transient's"
+                                   % ((response["vrail"] - after["vrail"]) * 1e3))
     except (OSError, KeyError, ValueError, spice.SpiceError, gate.GateError) as error:
         print("trim: %s" % error, file=sys.stderr)
         return 1
 
     pretrim = before["vrail"] - law.rail(before["vrefn"], before["vsgp"])
     posttrim = after["vrail"] - law.rail(after["vrefn"], after["vsgp"])
+    step = other["mon_avdd"] - before["mon_avdd"]
+    print("refn_supply_slope = %.4f" % ((other["mon_refn"] - before["mon_refn"]) / step))
+    print("refp_supply_slope = %.4f" % ((other["mon_refp"] - before["mon_refp"]) / step))
+    print("code_in_reset = %d" % in_force)
     print("trim_code = %d" % code)
-    supply = float(os.environ.get("SIGNOFF_VDD", "1.8"))
+    print("code_applied = %d" % applied)
     print("avdd_drop_mv = %.2f" % ((supply - before["avdd"]) * 1e3))
     print("rail_error_pretrim_mv = %.3f" % (pretrim * 1e3))
     print("rail_error_mv = %.3f" % (posttrim * 1e3))
     print("trim_margin_codes = %d" % min(code, lawmodule.CODE_MAX - code))
     print("vrefn_mv = %.2f" % (before["vrefn"] * 1e3))
     print("vsgp_mv = %.2f" % (before["vsgp"] * 1e3))
-    print("bw_mhz = %.2f" % after["bw_mhz"])
+    print("bw_mhz = %.2f" % response["bw_mhz"])
     print("bw_held_mhz = %.2f" % held["bw_mhz"])
     print("rail_held_v = %.4f" % held["vrail"])
     return 0
