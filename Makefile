@@ -72,6 +72,17 @@ rtl:
 	    rtl/gwalt_ctrl_cosim.sv $(RTL)
 
 # ----------------------------------------------------------------------------
+# Logic bench and flow of the trim register
+# ----------------------------------------------------------------------------
+
+.PHONY: logic flow
+logic:
+	signoff sim signoff/gwalt.toml logic --corner tt --out build/signoff-logic
+
+flow:
+	signoff sim signoff/gwalt.toml flow --corner tt --out build/signoff-flow
+
+# ----------------------------------------------------------------------------
 # Drawn core
 # ----------------------------------------------------------------------------
 
