@@ -83,6 +83,36 @@ flow:
 	signoff sim signoff/gwalt.toml flow --corner tt --out build/signoff-flow
 
 # ----------------------------------------------------------------------------
+# Model records, too long for CI
+# ----------------------------------------------------------------------------
+
+.PHONY: model-fit model-eye model-code model-spread
+MODEL_FIT := build/model/fit/spec/model/tt/model.json
+
+model-fit: layout rtl
+	signoff sim signoff/gwalt.toml model --corner tt --out build/model/fit
+
+model-eye: model-fit
+	$(PYTHON) -m gwalt.modelrecord eye $(MODEL_FIT) --out build/model/eye_prbs15.txt
+
+model-code: model-fit
+	$(PYTHON) -m gwalt.modelrecord code $(MODEL_FIT) --out build/model/bw_code.txt
+
+model-spread: layout rtl
+	signoff sim signoff/gwalt.toml model --corner tt --samples 200 -j 2 --out build/model/mismatch
+	$(PYTHON) -m gwalt.modelrecord spread build/model/mismatch/spec/model --samples 200 \
+	    --out build/model/bw_spread.txt
+
+# ----------------------------------------------------------------------------
+# Datasheet curves, from the last signoff run of gwalt.toml
+# ----------------------------------------------------------------------------
+
+.PHONY: plots
+plots: model-code layout-png
+	$(PYTHON) -m gwalt.plots --run build/signoff/gwalt --code-record build/model/bw_code.txt \
+	    --out doc/img
+
+# ----------------------------------------------------------------------------
 # Drawn core
 # ----------------------------------------------------------------------------
 

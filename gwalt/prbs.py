@@ -1,7 +1,7 @@
 # ============================================================================
-# prbs.py   PRBS7 pattern and photocurrent source
+# prbs.py   PRBS patterns and photocurrent source
 # ============================================================================
-"""PRBS7 (x^7 + x^6 + 1) bits and the photocurrent PWL that drives the channel benches."""
+"""PRBS7 (x^7 + x^6 + 1) and PRBS15 (x^15 + x^14 + 1) bits, and the photocurrent PWL."""
 
 import argparse
 import sys
@@ -9,6 +9,7 @@ import sys
 BIT_RATE = 622.08e6
 BIT_PERIOD = 1.0 / BIT_RATE
 LENGTH = 127
+LENGTH15 = 32767
 
 
 def prbs7(count=LENGTH, seed=0x7F):
@@ -21,6 +22,19 @@ def prbs7(count=LENGTH, seed=0x7F):
         new = ((state >> 6) ^ (state >> 5)) & 1
         bits.append(state & 1)
         state = ((state << 1) | new) & 0x7F
+    return bits
+
+
+def prbs15(count=LENGTH15, seed=0x7FFF):
+    """Return count bits of PRBS15 from a nonzero 15-bit seed."""
+    if not 0 < seed < 1 << 15:
+        raise ValueError("PRBS15 seed must be a nonzero 15-bit value")
+    state = seed
+    bits = []
+    for _ in range(count):
+        new = ((state >> 14) ^ (state >> 13)) & 1
+        bits.append(state & 1)
+        state = ((state << 1) | new) & 0x7FFF
     return bits
 
 
@@ -38,9 +52,12 @@ def pwl_points(bits, high, low=0.0, start=5e-9, period=BIT_PERIOD, edge=100e-12)
     return points
 
 
-def pwl_card(name, node_from, node_to, points, width=4):
-    """An ngspice current source card for the points, wrapped over continuation lines."""
-    pairs = ["%.5gn %.4gu" % (time * 1e9, value * 1e6) for time, value in points]
+def pwl_card(name, node_from, node_to, points, width=4, digits=5):
+    """An ngspice current source card for the points, wrapped over continuation lines.
+
+    Five digits of time resolve 10 ps only up to 1 us, so a longer pattern needs more.
+    """
+    pairs = ["%.*gn %.4gu" % (digits, time * 1e9, value * 1e6) for time, value in points]
     lines = ["%s %s %s pwl(" % (name, node_from, node_to)]
     for index in range(0, len(pairs), width):
         lines.append("+ " + " ".join(pairs[index:index + width]))

@@ -1,5 +1,5 @@
 # ============================================================================
-# test_prbs.py   PRBS7 pattern and the channel deck's source
+# test_prbs.py   PRBS patterns and the channel deck's source
 # ============================================================================
 import os
 
@@ -18,6 +18,31 @@ def test_prbs7_period_and_balance():
 def test_zero_seed_is_refused():
     with pytest.raises(ValueError):
         prbs.prbs7(10, seed=0)
+
+
+def test_prbs15_period_balance_and_runs():
+    bits = prbs.prbs15(2 * prbs.LENGTH15)
+    assert bits[:prbs.LENGTH15] == bits[prbs.LENGTH15:]
+    # 32767 = 7 * 31 * 151, so no shorter period divides it
+    for period in (7 * 31, 7 * 151, 31 * 151):
+        assert bits[:period] != bits[period:2 * period]
+    assert sum(bits[:prbs.LENGTH15]) == 16384
+    # two periods, so that a run across the period boundary is whole
+    text = "".join(map(str, bits))
+    assert max(len(run) for run in text.split("0")) == 15
+    assert max(len(run) for run in text.split("1")) == 14
+
+
+def test_prbs15_seed_range_is_checked():
+    with pytest.raises(ValueError):
+        prbs.prbs15(10, seed=0)
+    with pytest.raises(ValueError):
+        prbs.prbs15(10, seed=1 << 15)
+
+
+def test_long_pattern_keeps_its_edge_times():
+    card = prbs.pwl_card("iphoto", "supply", "anode", [(0.0, 0.0), (52.67123e-6, 100e-6)], digits=9)
+    assert "52671.23n 100u" in card
 
 
 def test_edges_are_100_ps_and_centred():
