@@ -24,8 +24,8 @@ from gwalt import eye, law as lawmodule
 HALF_WIDTH = {"vrefn": 0.05, "vsgp": 0.06, "vrail": 0.08}
 
 # A mismatch sample's references keep the corner windows (run signoff run,
-# trim at tt, 30 samples: vrefn 0.864 to 0.889 V, avdd - vrefp 0.959 to
-# 0.991 V). Its rail is held instead to the law on its own readings, within
+# trim at tt, 30 samples: vrefn 0.864 to 0.889 V, avdd - vrefp 0.957 to
+# 0.983 V). Its rail is held instead to the law on its own readings, within
 # the trim range, because the regulator's and amplifiers' offsets move it
 # from the fitted rail. A reference or rail at either supply lies 0.4 V or
 # more outside.

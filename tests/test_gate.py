@@ -63,7 +63,8 @@ def test_dead_references_fail_at_every_process(tmp_path, capsys):
 
 
 def test_mismatch_sample_passes(tmp_path, capsys):
-    # tt sample 17 of the trim run before trim: the widest avdd - vrefp of the 30
+    # tt sample 17 of the trim run with the former pMOS reference sizes, the
+    # widest avdd - vrefp of its 30
     assert run(tmp_path, capsys, log_text(0.871038, 0.990924, 1.36115), deck=MISMATCH_DECK)[0] == 0
 
 
