@@ -318,18 +318,37 @@ fingers, at the output device's density, and the systematic offset is
 ``signoff run``). The network's aim under V0 for the amplifiers' offset fell
 from 6.8 to 1.3 mV.
 
-1.26 Open: trimmed bandwidth spread
------------------------------------
+1.26 The trimmed bandwidth spread missed its row
+------------------------------------------------
 
-The trimmed bandwidth of the 30 trim samples has a sigma/mean of 0.0206
-against 0.02 (run ``signoff run``, extracted core). The same design with
-another set of network counts, which changes the draws of the devices that
-follow the network, gave 0.0176, so the row sits on its limit within the
-spread of a 30-sample estimate. The rail error of the references, 0.471 times
-the 6.3 mV of vrefn and 1.103 times the 7.9 mV of avdd - vrefp, is 9.1 mV,
-or 6.6 MHz at 0.72 MHz per mV. The TIA and regulator add 5.8 MHz with vset
-held. The next step is the pMOS reading, whose slope in the law is the
-larger. The row is listed in signoff/pending.
+The trimmed bandwidth of the 30 trim samples had a sigma/mean of 0.0206
+against 0.02 (run ``signoff run``, extracted core), and 0.0204 once the trim
+register ran in the loop (run ``signoff sim signoff/gwalt.toml trim``). The
+rail error of the references, 0.471 times the 6.3 mV of vrefn and 1.103 times
+the 7.9 mV of avdd - vrefp, was 9.1 mV, or 6.6 MHz at 0.72 MHz per mV, and
+the TIA and regulator added 5.8 MHz with vset held. The pMOS reading's term
+was the larger.
+
+gwalt_refp's nMOS mirror (xmn1, xmn2) went from 6 strings of 6 units to 9
+strings of 9, and each pair's diode side from 8 to 16 copies with its sinks
+from 16 to 32 units, at the same current density, so the PTAT steps stay
+where they were. Each pair now has two shunts, because one shunt at twice the
+current dropped the wide side's drain, and DIBL raised each step by about
+5 mV (vsgp +19 mV). The reference draws 26.7 uA against 22.9 uA. Larger
+sensing devices were not used, because 48 copies brought the reference's
+settling to 1 mV near 50 us at tt. vsgp_tt moved by -1.1 mV and the corner
+shifts by less than 0.13 mV, and the law was fitted again (``make fit``) and
+the network regenerated (``python3 -m gwalt.sumnet``).
+
+The sigma of avdd - vrefp fell from 7.85 to 5.83 mV on the trim bench, and
+bw_mismatch from 0.0204 to 0.0140, with the trimmed sigma at 5.81 MHz and the
+held one at 5.76 MHz (run ``signoff sim signoff/gwalt.toml trim``). The
+network's new counts and the added devices give every later device a new
+mismatch draw, so part of the change is a new draw. Taking the former held
+spread and the former regression of bandwidth on the readings (0.77 MHz per
+mV of avdd - vrefp, 0.31 MHz per mV of vrefn) gives about 0.016. The latest
+of the 30 reference start-ups rose from 38.7 to 43.8 us (row ref_startup,
+limit 50 us).
 
 1.27 Open: pMOS reference drift at fs
 -------------------------------------
@@ -456,6 +475,11 @@ vsgp, xmb1 to xmb4      2.7 to 3.4   1.17 to 1.32 diode sides
 vsgp, total             67.1 mV      6.84 mV     30 samples: 82.0, 7.64
 ======================= ============ =========== =====================
 
+The second resize of gwalt_refp (section 1.26) enlarged xmn1, xmn2, the
+diode sides and their sinks, and brought the 30-sample sigma of avdd - vrefp
+on the refstart bench to 5.29 mV (run ``signoff sim signoff/gwalt.toml
+refstart``). The per-device shares were not computed again.
+
 2.4 Crossed corners
 -------------------
 
@@ -556,7 +580,7 @@ fault is caught on the present core (run ``signoff run --only faults``).
 3.1 The pMOS buffer's loop closes partly through the supply
 -----------------------------------------------------------
 
-sumloop prints 29.7 to 32.5 dB of low-frequency loop gain for the vrefp
+sumloop prints 29.8 to 32.5 dB of low-frequency loop gain for the vrefp
 buffer against 51 to 58 dB for the other three (run ``signoff run``, every
 corner). The amplifier alone has about 66 dB there. The injection moves the
 rail through the summing amplifier and the regulator, the TIA's current
@@ -564,9 +588,9 @@ follows the rail, and the 2 ohm supply resistance turns that into about
 30 mV of AVDD for each volt at the buffer's output. vrefp is referred to
 AVDD, so it moves with it, and this second path caps the loop gain near
 1/0.03. With Ptau at 1.10 and the resized TIA the cap fell under the bench's
-30 dB floor at sf (29.7 dB), where the margin is withheld, and sum_pm is
-listed in signoff/pending. The margins measured at the other loops and
-corners are 84.7 to 107 degrees.
+30 dB floor at sf (29.8 dB), where the margin (92.5 degrees as measured) is
+withheld, and sum_pm is listed in signoff/pending. The margins measured at
+the other loops and corners are 84.0 to 111.2 degrees.
 
 3.2 The off edge overshoots further than the on edge
 ----------------------------------------------------

@@ -104,8 +104,9 @@ items are listed in ``signoff/pending``.
      - serious
      - gwalt_ctrl loads TRIM after reset, the procedure takes the code in
        force.
-     - ``tests/test_trim.py`` at code 21, logic bench not built yet
-     - partly covered
+     - logic bench (a part trimmed to 21 reads 21 one edge after its
+       reset), ``tests/test_trim.py`` retest at code 21
+     - covered
    * - 12
      - gwalt_refp's mismatch is a gain of its current split. Each wide
        device ran on the difference of its tail and its sink, so mirror
@@ -116,8 +117,8 @@ items are listed in ``signoff/pending``.
      - row ``bw_mismatch`` on the trim bench, 30 samples at tt, with the
        sigma of each reading printed beside it (``trim.vrefn_mv``,
        ``trim.vsgp_mv``)
-     - partly covered, sigmas of 6.3 and 7.9 mV over the 30 trim samples,
-       ``bw_mismatch`` at 0.0206 is listed in ``signoff/pending``
+     - covered, sigmas of 6.3 and 5.8 mV over the 30 trim samples after
+       the second resize of gwalt_refp, ``bw_mismatch`` 0.0140
    * - 13
      - The TIA's own mismatch, mostly stage 2, nearly fills the trimmed
        bandwidth budget.
@@ -132,24 +133,27 @@ items are listed in ``signoff/pending``.
        corners.
      - serious
      - Readings at two supplies, MON_REFP must follow AVDD one to one.
-     - swap tests from the fitted readings at every corner and supply, not
-       built yet
-     - open, comes with the finished trim procedure
+     - ``tests/test_trim.py``, swapped readings built from the fitted
+       readings at the five corners and 1.7, 1.8 and 1.9 V, and the trim
+       bench's two supplies (slopes 0.031 and 1.010 at tt)
+     - covered
    * - 15
      - gwalt_ctrl cannot act in operating-point benches.
      - serious
      - The trim bench becomes a transient with gwalt_ctrl in d_cosim.
-     - trim rows with the register in the loop, logic fault, not built yet
-     - open, comes with the logic
+     - trim rows with the register in d_cosim, faults
+       ctrl_bit_reverse_logic (fails logic_bench) and ctrl_bit_reverse_trim
+       (fails rail_error)
+     - covered
    * - 16
      - The planned faults do not test what the plan claimed.
      - serious
      - The layout fault splits Rf into two series halves, one circuit fault
        drops gwalt_refn's start-up kick and one drops a Miller MIM.
-     - ``[[fault]]`` entries rf_split (fails zt on the extracted channel)
-       and refn_no_kick (fails ref_startup), the Miller fault comes with the
-       model
-     - partly covered
+     - ``[[fault]]`` entries rf_split (fails zt on the extracted channel),
+       refn_no_kick (fails ref_startup) and miller_drop (fails tia_peaking,
+       the model bench's dominant pole moves from 6.33 to 12.34 MHz at tt)
+     - covered
    * - 17
      - The procedure reads AVDD outside the chip, so supply drop becomes
        rail error (7 mV from the macro's own current through 2 ohm).

@@ -224,7 +224,8 @@ def main(argv=None):
             status = 1
             continue
         figure.tight_layout()
-        figure.savefig(os.path.join(args.out, name), dpi=DPI)
+        figure.savefig(os.path.join(args.out, name), dpi=DPI,
+                       metadata={"Software": "python3 -m gwalt.plots (make plots)"})
         pyplot.close(figure)
         print("wrote %s" % os.path.join(args.out, name))
     return status

@@ -1,0 +1,732 @@
+.. ===========================================================================
+.. datasheet.rst   GWALT datasheet
+.. ===========================================================================
+
+=====================================================
+GWALT process-compensated TIA for 622 Mb/s, SKY130
+=====================================================
+
+1 Description
+=============
+
+GWALT is the front end of a 622 Mb/s optical receiver: a shunt-feedback
+inverter transimpedance amplifier with a dark replica, supplied from a
+regulated rail that follows the die's thresholds. It is delivered as a hard
+macro in SKY130 with a 5-bit production trim.
+
+At a rail near 1.4 V the bandwidth of an inverter TIA follows VDD minus Vth,
+so slow silicon closes the eye and fast silicon peaks. Two threshold
+references read Vthn0 and Vthp0, the thresholds extrapolated to 0 K, which
+follow process and not temperature. A summing amplifier turns them into a
+rail target by the law
+
+    vrail = V0 + Ntau (vrefn - vrefn_tt) + Ptau ((AVDD - vrefp) - vsgp_tt)
+
+and a regulator makes the rail. The TIA's bandwidth then holds within a few
+percent over the process corners, where a fixed rail spreads it by half.
+
+.. code-block:: text
+
+    AVDD 1.7-1.9 V     VBG 1.20 V      TRIM[4:0], TRIM_LOAD, CLK, RST_N
+                                                |
+                                          gwalt_ctrl -> gwalt_trimbuf x5
+                                                | code[4:0]
+    +------------+ vrefn +--------------+ vset  +------------+ vrail +--------------+
+    | gwalt_refn |------>| gwalt_summer |--RC-->| gwalt_ldo  |------>| gwalt_core   |
+    +------------+       | buffers, sum |       | FC OTA,    |       |  TIA --------+--> OUT
+    +------------+ vrefp | amplifier,   |       | pMOS pass  |       |  replica ----+--> REF
+    | gwalt_refp |------>| ladder       |       +------------+       +--------------+
+    +------------+       +--------------+                                ^ IN
+        MON_REFN, MON_REFP, MON_RAIL, MON_AVDD through 50 kohm each
+
+The blocks are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 82
+
+   * - Cell
+     - Function
+   * - gwalt_refn
+     - Vthn0 reference: beta-multiplier cell with a linear-region MOS
+       resistor, diode device, two subthreshold pairs and its own start-up
+   * - gwalt_refp
+     - Vthp0 reference, referred to AVDD
+   * - gwalt_summer
+     - buffers on vrefn, vrefp and VBG, two-stage Miller summing amplifier
+       with res_high_po slopes, 32-tap ladder on buffered VBG, RC on vset
+   * - gwalt_ldo
+     - folded-cascode error amplifier, pfet_01v8 pass device, 20 pF decap
+   * - gwalt_core
+     - three-stage inverter TIA and its dark replica, drawn as one
+       common-centroid core
+   * - gwalt_ctrl
+     - trim register, synthesisable SystemVerilog on sky130_fd_sc_hd
+
+2 Pins
+======
+
+The macro has the pins below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 12 66
+
+   * - Pin
+     - Direction
+     - Description
+   * - AVDD, AVSS
+     - supply
+     - analog supply, 1.7 to 1.9 V
+   * - DVDD, DVSS
+     - supply
+     - supply of gwalt_ctrl and the trim buffers, 1.7 to 1.9 V
+   * - VBG
+     - input
+     - 1.20 V from the receiver's bandgap, at most 1 uA drawn
+   * - IN
+     - input
+     - photodiode anode (200 fF), through 50 ohm
+   * - OUT, REF
+     - output
+     - TIA output and filtered replica, each loaded by the limiting
+       amplifier's input
+   * - TRIM[4:0]
+     - input
+     - trim code, 16 is the centre
+   * - TRIM_LOAD, CLK, RST_N
+     - input
+     - register control, described in section 6
+   * - MON_REFN, MON_REFP, MON_RAIL, MON_AVDD
+     - output
+     - readings for trim through 50 kohm each, loaded by up to 22 pF.
+       MON_AVDD is tapped at gwalt_refp's supply, so it reads the macro's own
+       AVDD
+
+3 Operating conditions
+======================
+
+Every figure of this datasheet holds over the conditions below. The
+characterisation corners combine them as listed in section 4.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Condition
+     - Minimum
+     - Typical
+     - Maximum
+   * - AVDD, DVDD
+     - 1.7 V
+     - 1.8 V
+     - 1.9 V
+   * - Temperature
+     - 0 C
+     - 27 C
+     - 70 C
+   * - Photodiode capacitance at IN
+     - 
+     - 200 fF
+     - 
+   * - Load on each MON pin
+     - 
+     - 
+     - 22 pF
+
+4 Electrical characteristics
+============================
+
+Every figure below comes from one run, ``signoff run signoff/gwalt.toml``
+(run folder build/signoff/gwalt), unless its line names another. The
+whole-channel figures simulate the drawn core extracted from its layout
+(capacitance only) with the other blocks as schematics, and are marked
+extracted. Figures marked schematic come from transistor schematics alone,
+and figures marked model from model/gwalt_tia.va. The corners are tt
+(1.8 V, 27 C), ss (1.7 V, 0 C, resistors and capacitors high), ff (1.9 V,
+70 C, low), sf (1.7 V, 70 C) and fs (1.9 V, 0 C).
+
+4.1 Signal path
+---------------
+
+The photodiode (200 fF) drives IN through 50 ohm, and OUT and REF are each
+loaded by the limiting amplifier's input. The table gives the channel at each
+corner at code 16.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 11 11 11 11 9
+
+   * - Parameter (extracted)
+     - Limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Midband Zt, OUT - REF (dBohm)
+     - 58.5 to 61.5
+     - 60.06
+     - 60.98
+     - 58.96
+     - 60.23
+     - 59.94
+   * - -3 dB bandwidth (MHz)
+     - at least 300
+     - 416.4
+     - 330.7
+     - 512.7
+     - 445.6
+     - 391.4
+   * - Peaking (dB)
+     - at most 1
+     - 0.25
+     - 0.01
+     - 0.71
+     - 0.21
+     - 0.40
+   * - Eye opening, PRBS7 at 622.08 Mb/s, 0 to 100 uA, 100 ps edges (mV)
+     - at least 60
+     - 99.5
+     - 105.2
+     - 86.5
+     - 101.9
+     - 97.1
+   * - Overshoot, on and off edge (%)
+     -
+     - 13.1, 6.0
+     - 7.2, 2.6
+     - 16.1, 11.0
+     - 10.9, 7.0
+     - 16.8, 5.2
+   * - Input-referred noise to 500 MHz, from .noise (uA rms)
+     - at most 0.5
+     - 0.124
+     - 0.103
+     - 0.154
+     - 0.130
+     - 0.121
+
+.. image:: img/zt_corners.png
+   :alt: Zt against frequency at the five corners
+
+.. image:: img/eye_tt.png
+   :alt: eye of OUT - REF at tt, PRBS7 at 622.08 Mb/s
+
+The four crossings of process against supply, temperature and passives give
+the figures below (crossings bench, extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - Crossing
+     - Zt (dBohm)
+     - Bandwidth (MHz)
+     - Peaking (dB)
+   * - ss, 1.7 V, 0 C, passives low
+     - 58.54
+     - 459.3
+     - 0.48
+   * - ff, 1.7 V, 70 C, passives high
+     - 61.39
+     - 379.3
+     - 0.06
+   * - ss, 1.7 V, 70 C, passives high
+     - 61.25
+     - 381.5
+     - 0.12
+   * - ff, 1.9 V, 0 C, passives low
+     - 58.73
+     - 456.5
+     - 0.35
+
+4.2 Compensation
+----------------
+
+The spread bench runs the five process corners at 27 C and 1.8 V, with the
+rail made by the compensation and with vset held at its tt value
+(extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - Process
+     - Bandwidth (MHz)
+     - Rail (V)
+     - Rail minus the law (mV)
+     - Bandwidth, vset held (MHz)
+   * - tt
+     - 416.4
+     - 1.3503
+     - +0.33
+     - 416.4
+   * - ss
+     - 414.7
+     - 1.4601
+     - -0.32
+     - 329.5
+   * - ff
+     - 410.8
+     - 1.2384
+     - +0.98
+     - 483.8
+   * - sf
+     - 419.3
+     - 1.4647
+     - -0.61
+     - 324.0
+   * - fs
+     - 414.8
+     - 1.2437
+     - +1.29
+     - 482.6
+
+The ratio of the largest to the smallest bandwidth is 1.021 with
+compensation (limit 1.3, stretch 1.15) and 1.493 with vset held.
+
+.. image:: img/bw_spread.png
+   :alt: bandwidth at the five process corners, compensated and held
+
+4.3 Trim and mismatch
+---------------------
+
+The trim bench runs the tester's sequence on each of 30 fixed-seed mismatch
+samples at tt, with gwalt_ctrl in co-simulation and AVDD fed through 2 ohm
+shared with 10 mA of other receiver blocks (extracted). The figures are the
+mean plus and minus 3 sigma, or the range where stated.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Parameter
+     - Limit
+     - Value
+   * - Rail error after trim, 3 sigma (mV)
+     - within 12
+     - -8.2 to +9.0
+   * - Rail error before trim, 3 sigma (mV)
+     - printed
+     - -28.8 to +33.1
+   * - Trim codes chosen (range)
+     -
+     - 11 to 19
+   * - Codes to the nearer end of the range (least)
+     - at least 1
+     - 11
+   * - Trimmed bandwidth, sigma/mean
+     - at most 0.02
+     - 0.0140 (5.81 MHz on 415.8 MHz)
+   * - Bandwidth with vset held, sigma/mean
+     -
+     - 0.0138 (5.76 MHz on 416.5 MHz)
+   * - vrefn, sigma (mV)
+     -
+     - 6.27
+   * - AVDD - vrefp, sigma (mV)
+     -
+     - 5.83
+   * - MON_REFN and MON_REFP against MON_AVDD (slopes)
+     -
+     - 0.031 to 0.033, 1.010 to 1.012
+   * - OUT - REF offset, dark, before trim, 3 sigma (mV)
+     - within 20
+     - -12.8 to +9.7
+   * - AVDD drop at the macro in the trim bench (mV)
+     - at least 5
+     - 26.9 (25.2 at fs)
+
+.. image:: img/bw_mismatch.png
+   :alt: trimmed and held bandwidth over the 30 mismatch samples
+
+The rail and the bandwidth against the code, from the model fitted at tt
+(``make model-code``, model), are shown below. The rail moves 5.95 mV and
+the bandwidth about 4.7 MHz a code.
+
+.. image:: img/rail_code.png
+   :alt: rail and bandwidth against the trim code
+
+4.4 Supply, stability and start-up
+----------------------------------
+
+The table gives the remaining rows at each corner (extracted, and schematic
+for the reference bench).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 11 11 11 11 9
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - Regulator phase margin, TIA load (deg)
+     - at least 50
+     - 86.0
+     - 86.6
+     - 85.8
+     - 88.3
+     - 85.8
+   * - Summing amplifier phase margin, least of four loops (deg)
+     - at least 50
+     - 88.3
+     - 90.2
+     - 84.0
+     - withheld
+     - 88.9
+   * - vrefn within 1% after a 10 us ramp (us)
+     - at most 50
+     - 15.6
+     - 17.9
+     - 14.5
+     - 17.7
+     - 14.3
+   * - AVDD - vrefp within 1% after a 10 us ramp (us)
+     - at most 50
+     - 17.7
+     - 39.1
+     - 23.7
+     - 15.9
+     - 27.1
+   * - Supply current, dark (mA)
+     - at most 5.5
+     - 3.46
+     -
+     -
+     -
+     -
+
+Both references, alone with their channel loads, settle within 1 mV at most
+43.8 us after a 10 us ramp over 30 mismatch samples at tt (schematic, limit
+50 us). At sf the vrefp buffer's loop gain reads 29.8 dB, under the bench's
+30 dB floor, so its margin is withheld (section 8).
+
+.. image:: img/startup_tt.png
+   :alt: vrefn, AVDD - vrefp and the rail during the 10 us supply ramp at tt
+
+4.5 Logic
+---------
+
+The table gives the figures of gwalt_ctrl.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Parameter
+     - Limit
+     - Value
+   * - Self-checking testbench failures (190 checks)
+     - 0
+     - 0
+   * - Unknown output bits after reset in Icarus
+     - 0
+     - 0
+   * - Routing, DRC and antenna violations of the ORFS flow
+     - 0
+     - 0
+   * - Worst setup slack, slow and fast corners, 5% derate (ns)
+     - at least 0
+     - 38.615
+   * - Worst hold slack, slow and fast corners, 5% derate (ns)
+     - at least 0
+     - 0.244
+
+The flow's ``make lvs`` fails as installed and is not run, so the register
+has no LVS.
+
+
+5 Compensation law
+==================
+
+The summing amplifier realises the law as Ntau vrefn + Ptau (AVDD - vrefp)
+- K VBG, where K VBG = Ntau vrefn_tt + Ptau vsgp_tt - V0, because a sum of
+the two references alone has no constant term. The constants are fitted by
+``make fit`` from transistor sweeps of the extracted core with schematic
+references at 27 C and 1.8 V: at each of ss, ff, sf and fs the rail that
+restores the tt bandwidth is found, and the slopes are the least-squares fit
+of those rails against the reference shifts. They are stored in
+gwalt/law.json, which the fit writes.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 20 50
+
+   * - Constant
+     - Value
+     - Meaning
+   * - V0
+     - 1.35 V
+     - rail at tt, code 16
+   * - Ntau
+     - 0.471
+     - rail per volt of vrefn shift
+   * - Ptau
+     - 1.103
+     - rail per volt of AVDD - vrefp shift
+   * - K
+     - 0.114
+     - VBG term of the summing network
+   * - vrefn_tt
+     - 0.8775 V
+     - vrefn at tt
+   * - vsgp_tt
+     - 0.9732 V
+     - AVDD - vrefp at tt
+   * - LSB
+     - 6 mV
+     - rail step per trim code
+
+6 Trim
+======
+
+6.1 Register
+------------
+
+gwalt_ctrl holds the code. RST_N is asynchronous and active low, and it
+returns the code to 16. The first rising edge of CLK after RST_N rises loads
+TRIM[4:0], and every rising edge while TRIM_LOAD is high loads it again.
+Otherwise the code holds. A reset therefore never leaves a trimmed part at
+code 16 once a clock edge has passed. The register's outputs drive the
+ladder's selector through five two-inverter buffers (gwalt_trimbuf).
+
+The table below gives the tester's timing of the register's inputs, as
+constrained in the flow (section 4.5).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Parameter
+     - Value
+     - Condition
+   * - CLK period
+     - 100 ns
+     - as constrained
+   * - TRIM, TRIM_LOAD, RST_N valid before and after the rising edge
+     - 40 ns
+     - changed on the falling edge
+
+6.2 Procedure
+-------------
+
+The production tester powers the part, holds RST_N low so that the code in
+force is 16, and reads MON_REFN, MON_REFP, MON_RAIL and MON_AVDD at two
+supplies at least 50 mV apart within 1.7 to 1.9 V, the test supply first.
+The procedure evaluates the law on the readings at the test supply, with
+vsgp = MON_AVDD - MON_REFP, and returns
+
+    code = 16 + round((law - MON_RAIL) / LSB), within 0 to 31
+
+The tester then applies the code on TRIM, releases RST_N and gives one CLK
+edge. The procedure is run as
+
+    python3 -m gwalt.trim readings.csv
+
+where readings.csv holds one row per supply with the columns mon_avdd,
+mon_refn, mon_refp, mon_rail and code (tests/cases/trim_part.csv is an
+example). It prints the code alone, or an error on stderr with nothing on
+stdout, and refuses the part in these cases:
+
+- a missing, non-numeric or non-finite reading, one row or more than two,
+  or codes in force that differ between the rows,
+- MON_AVDD outside 1.6 to 2.0 V, or supplies less than 50 mV apart,
+- MON_REFP whose slope against MON_AVDD lies outside 0.8 to 1.2, or MON_REFN
+  whose slope exceeds 0.2 in magnitude, which is how swapped MON_REFN and
+  MON_REFP are told apart (vrefp is referred to AVDD and vrefn is not),
+- MON_REFN more than 150 mV or AVDD - MON_REFP more than 250 mV from its tt
+  value, or MON_RAIL outside 0.9 to 1.8 V,
+- a target code outside 0 to 31.
+
+MON_AVDD is read at the macro, so the drop in the bond wire and the supply
+grid does not enter the law.
+
+7 Model and views
+=================
+
+7.1 Verilog-A model
+-------------------
+
+model/gwalt_tia.va is a small-signal model of the TIA compiled by OpenVAF.
+It holds the amplifier's open-loop gain A0, its dominant pole and two further
+poles, Rf and the input capacitance Cin, with the loop closed around them,
+and the rail as a function of the trim code (rail16 + (code - 16) LSB), with
+gain and poles following the rail. The model bench (``model`` in
+signoff/gwalt.toml) sweeps the amplifier inside the extracted core at each
+corner, with its input driven through 1 uF so that the loop stays closed at
+DC, fits A0 and the poles to A(f), takes Rf and Cin from the input
+admittance, fits the rail at codes 8, 16 and 24, and simulates the model in
+the channel's harness.
+
+The table gives the fitted parameters and the model's bandwidth against the
+transistors' at each corner (model, against the extracted channel of the
+same run).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 14 14 14 14 14
+
+   * - Parameter
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - A0 (V/V)
+     - 40.6
+     - 40.5
+     - 36.1
+     - 45.2
+     - 34.0
+   * - Dominant pole (MHz)
+     - 6.33
+     - 5.13
+     - 8.67
+     - 6.44
+     - 6.63
+   * - Further poles, both (GHz)
+     - 3.27
+     - 3.66
+     - 3.00
+     - 5.50
+     - 2.00
+   * - Rf (ohm)
+     - 1033
+     - 1149
+     - 912
+     - 1050
+     - 1023
+   * - Cin (fF)
+     - 79.0
+     - 75.9
+     - 81.5
+     - 79.6
+     - 79.6
+   * - Rail step per code (mV)
+     - 5.95
+     - 5.91
+     - 5.94
+     - 5.90
+     - 5.95
+   * - Bandwidth, model (MHz)
+     - 413.6
+     - 328.5
+     - 508.7
+     - 444.5
+     - 382.7
+   * - Bandwidth, transistors (MHz)
+     - 416.4
+     - 330.7
+     - 512.7
+     - 445.6
+     - 391.4
+   * - Error (%), limit 10
+     - 0.67
+     - 0.67
+     - 0.78
+     - 0.25
+     - 2.24
+
+The best real-pole fit puts the two further poles at one frequency at every
+corner, where the amplifier has a complex pair. Gain and poles follow the
+rail as exp(slope times the rail step), because a straight line through the
+further poles at codes 8, 16 and 24 reaches zero inside the trim range at ss.
+With one Miller MIM left out (fault miller_drop, in a copy of the project)
+the fitted dominant pole moves from 6.33 to 12.34 MHz at tt and the peaking
+rises to 2.66 to 5.11 dB over the corners.
+
+
+7.2 Records made with the model
+-------------------------------
+
+Records too long for CI use the model, with parameters from the model
+bench's sweep at tt. Their figures were made by the make targets named, on
+the present design unless stated (model).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Record
+     - Result
+   * - Eye over PRBS15 (32767 bits) at 622.08 Mb/s, ``make model-eye``
+     - 100.68 mV of a 100.78 mV swing, 9.6% overshoot, before the last
+       resize of gwalt_refp. The model is linear, so nothing but the
+       bandwidth limits the eye.
+   * - Bandwidth against code, ``make model-code``
+     - 343.3 MHz at code 0 to 490.5 MHz at code 31, 4.73 MHz a code
+   * - Bandwidth over 200 mismatch samples at code 16, ``make model-spread``
+     - 411.4 +- 10.2 MHz (2.49%) from the model against 414.8 +- 9.66 MHz
+       (2.33%) from the transistors, worst sample error 1.32%, before the
+       last resize of gwalt_refp
+
+
+7.3 Views delivered
+-------------------
+
+The macro is delivered with the views below. GDS, waveforms and extracted
+netlists are built from source and not committed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 35 65
+
+   * - View
+     - Source
+   * - SPICE schematics
+     - circuits/, one subcircuit per cell, gwalt_top at the top
+   * - Layout of gwalt_core
+     - layout/gwalt_core.tcl, drawn by Magic from the kit's device
+       generators (``make layout``), DRC and LVS clean in
+       ``signoff run signoff/gwalt_core.toml``
+   * - Trim register RTL
+     - rtl/gwalt_ctrl.sv, with its co-simulation view
+       circuits/gwalt_ctrl.spice and its ORFS configuration in
+       flow/gwalt_ctrl/
+   * - Behavioural model
+     - model/gwalt_tia.va
+   * - Trim procedure
+     - gwalt/trim.py and gwalt/law.json
+
+The drawn core is shown below (7981 um2, ``make layout-png``).
+
+.. image:: img/gwalt_core.png
+   :alt: layout of gwalt_core
+
+8 Limits not met
+================
+
+The specification's rows are met except the one below, which is listed in
+signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - Row
+     - Reason
+   * - sum_pm at sf
+     - The vrefp buffer's loop closes partly through the supply. An
+       injection moves the rail, the TIA's current follows it, and the
+       2 ohm supply turns that into about 30 mV of AVDD for each volt at the
+       buffer's output, which vrefp follows. This second path caps the
+       measured loop gain near 30 dB, and at sf it reads 29.8 dB, under the
+       bench's 30 dB floor, so the margin (92.5 deg as measured) is withheld
+       and the row has no figure there. The other loops and corners give 84.0
+       to 111.2 deg.
+
+The dead-reference case of tests/test_dead_reference.py is a listed miss.
+Its patched copy now converges to a started state of the patched reference
+(vrefn 0.852 V, inside its window), so the offset bench does not withhold
+its figure. A reference whose kick never fires is caught by ref_startup.
+
+gwalt_refp's output drifts 34 mV from 0 to 70 C at fs (17 mV at ff), which
+no row covers and the trim, made at one temperature, does not remove. This
+was measured before the last resize of gwalt_refp (design notes, section
+1.27).
+
