@@ -362,7 +362,7 @@ at tt from +13.9 to +7.4 mV, but at fs avdd - vrefp still rises 34.2 mV from
 follows it. The trim is made at one temperature and does not remove it.
 
 1.28 The co-simulated register ran one analysis only
---------------------------------------------------
+----------------------------------------------------
 
 gwalt_ctrl runs as its RTL in Icarus through ngspice's d_cosim. A first deck
 took an operating point and then a transient, and the transient stopped with
@@ -454,26 +454,26 @@ for nfet_01v8_lvt, pfet_01v8_lvt, nfet_01v8 and pfet_01v8. The sum is checked
 against 30 samples of run refstart. The table gives the groups above 1 mV, at
 tt.
 
-======================= ============ =========== =====================
-Reference and group     Before       After       Role
-======================= ============ =========== =====================
-vrefn, xmn4             9.70 mV      4.97 mV     sensing devices
-vrefn, xmp1             8.57 mV      0.09 mV     K1 feed
-vrefn, xmn1             8.31 mV      0.31 mV     K1
-vrefn, xmp6, xmp7       5.47, 5.29   0.42, 0.42  diode-side legs
-vrefn, xmp2             4.24 mV      0.99 mV     pMOS mirror diode
-vrefn, xmt1, xmt2       4.06, 3.87   0.24, 0.25  tails
-vrefn, xmn6, xmn7       1.95, 2.03   1.39, 1.43  diode sides
-vrefn, total            18.8 mV      5.57 mV     30 samples: 15.8, 5.62
-vsgp, xmn1              52.8 mV      1.05 mV     K1 feed
-vsgp, xmp1              27.3 mV      2.47 mV     K1
-vsgp, xmn2              15.2 mV      3.08 mV     nMOS mirror diode
-vsgp, xmi1 to xmi4      10.4 to 11.9 1.19 to 1.28 diode-side sinks
-vsgp, xmp4              10.7 mV      2.82 mV     sensing devices
-vsgp, xmt1 to xmt4      4.5 to 5.2   (removed)   tails
-vsgp, xmb1 to xmb4      2.7 to 3.4   1.17 to 1.32 diode sides
-vsgp, total             67.1 mV      6.84 mV     30 samples: 82.0, 7.64
-======================= ============ =========== =====================
+======================= ============== ============== ======================
+Reference and group     Before         After          Role
+======================= ============== ============== ======================
+vrefn, xmn4             9.70 mV        4.97 mV        sensing devices
+vrefn, xmp1             8.57 mV        0.09 mV        K1 feed
+vrefn, xmn1             8.31 mV        0.31 mV        K1
+vrefn, xmp6, xmp7       5.47, 5.29     0.42, 0.42     diode-side legs
+vrefn, xmp2             4.24 mV        0.99 mV        pMOS mirror diode
+vrefn, xmt1, xmt2       4.06, 3.87     0.24, 0.25     tails
+vrefn, xmn6, xmn7       1.95, 2.03     1.39, 1.43     diode sides
+vrefn, total            18.8 mV        5.57 mV        30 samples: 15.8, 5.62
+vsgp, xmn1              52.8 mV        1.05 mV        K1 feed
+vsgp, xmp1              27.3 mV        2.47 mV        K1
+vsgp, xmn2              15.2 mV        3.08 mV        nMOS mirror diode
+vsgp, xmi1 to xmi4      10.4 to 11.9   1.19 to 1.28   diode-side sinks
+vsgp, xmp4              10.7 mV        2.82 mV        sensing devices
+vsgp, xmt1 to xmt4      4.5 to 5.2     (removed)      tails
+vsgp, xmb1 to xmb4      2.7 to 3.4     1.17 to 1.32   diode sides
+vsgp, total             67.1 mV        6.84 mV        30 samples: 82.0, 7.64
+======================= ============== ============== ======================
 
 The second resize of gwalt_refp (section 1.26) enlarged xmn1, xmn2, the
 diode sides and their sinks, and brought the 30-sample sigma of avdd - vrefp
@@ -590,7 +590,11 @@ AVDD, so it moves with it, and this second path caps the loop gain near
 1/0.03. With Ptau at 1.10 and the resized TIA the cap fell under the bench's
 30 dB floor at sf (29.8 dB), where the margin (92.5 degrees as measured) is
 withheld, and sum_pm is listed in signoff/pending. The margins measured at
-the other loops and corners are 84.0 to 111.2 degrees.
+the other loops and corners are 84.0 to 111.2 degrees. The second path feeds
+the buffer's other input in phase, so with A times that 0.03 well above one
+the return ratio at the break tends to 1/0.03 whatever the buffer's own gain.
+Only Ptau, the TIA's rail-current slope or the supply impedance could raise
+it.
 
 3.2 The off edge overshoots further than the on edge
 ----------------------------------------------------
