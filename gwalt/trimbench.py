@@ -105,6 +105,9 @@ def main():
             if failures:
                 raise spice.SpiceError("%s: %s" % (run, "; ".join(failures)))
         in_force = applied_code(before, supply)
+        if in_force != start:
+            raise spice.SpiceError("the register holds code %d in reset, not %d"
+                                   % (in_force, start))
         code = trim.trim_code(before, other, start, law)
 
         # trimmed by the register
