@@ -13,7 +13,7 @@ all: sim
 # Whole channel at tt
 # ----------------------------------------------------------------------------
 
-sim:
+sim: layout rtl
 	signoff sim signoff/gwalt.toml ac --corner tt
 	signoff sim signoff/gwalt.toml channel --corner tt
 	signoff sim signoff/gwalt.toml startup --corner tt
@@ -113,16 +113,21 @@ plots: model-code layout-png
 	    --out doc/img
 
 # ----------------------------------------------------------------------------
-# Drawn core
+# Drawn cells, one Magic script each on layout/draw.tcl
 # ----------------------------------------------------------------------------
+# `make layout` draws every cell; a planted fault redraws only its own cell
+# with `make layout-CELL`.
 
 .PHONY: layout layout-png
 MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+DRAWN   := $(patsubst layout/%.tcl,%,$(filter-out layout/draw.tcl,$(wildcard layout/gwalt_*.tcl)))
 
-layout:
-	rm -f build/gds/gwalt_core.gds
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/gwalt_core.tcl </dev/null
-	test -s build/gds/gwalt_core.gds
+layout: $(addprefix layout-,$(DRAWN))
+
+layout-%: layout/%.tcl layout/draw.tcl
+	rm -f build/gds/$*.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/$*.tcl </dev/null
+	test -s build/gds/$*.gds
 
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/gwalt_core.gds doc/img/gwalt_core.png

@@ -49,57 +49,7 @@ set rows {
     {xp3}
 }
 
-# ----------------------------------------------------------------------------
-# Drawing helpers
-# ----------------------------------------------------------------------------
-
-proc grid {value} { return [expr {round($value * 200.0) / 200.0}] }
-
-proc rect {layer x1 y1 x2 y2} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    paint $layer
-}
-
-proc label_port {name layer x1 y1 x2 y2 index} {
-    box values [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
-    label $name c $layer
-    port make $index
-}
-
-# One via per level, stepped in x so that no cut sits on another.
-proc stack {x y from to} {
-    set vias {via1 via2 via3}
-    set metals {metal1 metal2 metal3 metal4}
-    for {set level $from} {$level < $to} {incr level} {
-        set step [expr {$x + 0.7 * ($level - $from)}]
-        rect [lindex $metals $level] [expr {$step - 0.3}] [expr {$y - 0.3}] \
-            [expr {$step + 1.0}] [expr {$y + 0.3}]
-        rect [lindex $vias [expr {$level - 1}]] [expr {$step - 0.2}] [expr {$y - 0.2}] \
-            [expr {$step + 0.2}] [expr {$y + 0.2}]
-    }
-}
-
-# gencell leaves the box centred on the new instance, so the box is kept
-# and moved with it. Each cell is made at its own spot far off, because
-# Magic refuses a copy placed exactly on another.
-proc generate {name device args} {
-    global boxes
-    set parking [expr {[array size boxes] * 100 + 1000}]
-    box values ${parking}um 0 ${parking}um 0
-    eval magic::gencell sky130::sky130_fd_pr__$device $name $args
-    set boxes($name) [box values]
-}
-
-proc place {name x y} {
-    global boxes
-    lassign $boxes($name) x1 y1 x2 y2
-    box values $x1 $y1 $x2 $y2
-    select cell $name
-    move to [grid [expr {$x - ($x2 - $x1) / 400.0}]]um [grid [expr {$y - ($y2 - $y1) / 400.0}]]um
-    select clear
-}
-
-array set boxes {}
+source layout/draw.tcl
 load core_draft
 
 # ----------------------------------------------------------------------------
@@ -465,19 +415,7 @@ foreach key [array names reach] {
 # A substrate ring round the whole core, tied to avss by both avss spines
 # and by the bottom plates of the replica's capacitors.
 
-select top cell
-set b [box values]
-set gx1 [expr {[lindex $b 0] / 200.0 - 1.5}]
-set gy1 [expr {[lindex $b 1] / 200.0 - 1.5}]
-set gx2 [expr {[lindex $b 2] / 200.0 + 1.5}]
-set gy2 [expr {[lindex $b 3] / 200.0 + 1.5}]
-select clear
-foreach {layer grow} {psubdiff 0.25 psc 0.085 locali 0.17 viali 0.085 metal1 0.2} {
-    rect $layer [expr {$gx1 - $grow}] [expr {$gy1 - $grow}] [expr {$gx2 + $grow}] [expr {$gy1 + $grow}]
-    rect $layer [expr {$gx1 - $grow}] [expr {$gy2 - $grow}] [expr {$gx2 + $grow}] [expr {$gy2 + $grow}]
-    rect $layer [expr {$gx1 - $grow}] [expr {$gy1 - $grow}] [expr {$gx1 + $grow}] [expr {$gy2 + $grow}]
-    rect $layer [expr {$gx2 - $grow}] [expr {$gy1 - $grow}] [expr {$gx2 + $grow}] [expr {$gy2 + $grow}]
-}
+lassign [guard_ring 1.5] gx1 gy1 gx2 gy2
 foreach side {a b} {
     lassign $spine($side,avss) x1 x2
     lassign $reach($side,avss) low high
@@ -508,14 +446,5 @@ label_port ref metal1 [expr {$far - 0.4}] [expr {$ref_y - 0.6}] [expr {$far + 0.
 # Output
 # ----------------------------------------------------------------------------
 
-# Flattened, so that the shared rings of neighbouring pieces merge instead
-# of overlapping as cells.
-flatten gwalt_core
-load gwalt_core
-select top cell
-file mkdir build/gds
-gds write build/gds/gwalt_core.gds
-drc check
-drc catchup
-puts "magic drc: [drc list count total]"
+finish gwalt_core
 quit -noprompt
