@@ -38,6 +38,7 @@ test: layout rtl
 
 headers:
 	$(PYTHON) -m gwalt.corners --out build/header
+	$(PYTHON) -m gwalt.law --spice build/header/law.spice
 
 fit: headers layout
 	signoff extract signoff/gwalt_core.toml gwalt_core

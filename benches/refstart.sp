@@ -7,7 +7,9 @@ GWALT refstart: both references from a 10 us supply ramp, loaded as in the chann
 * ----------------------------------------------------------------------------
 * supplies, bandgap and trim code 16 as the harness gives them
 * ----------------------------------------------------------------------------
-vsupply  supply  0 pwl(0 0 10u {vdd})
+* A 20 mV step with a 1 ns edge at 100 us, once both have started, shows how
+* well each reference's loop is damped in this sample.
+vsupply  supply  0 pwl(0 0 10u {vdd} 100u {vdd} 100.001u {vdd+0.02})
 vdsupply dsupply 0 pwl(0 0 10u {dvdd})
 rsupply  supply  avdd 2
 rdsupply dsupply dvdd 2
@@ -56,20 +58,20 @@ cw_ibias_ldo ibias_ldo 0 30f
 
 .control
 set num_threads=1
-tran 20n 100u 0 50n uic
+tran 20n 120u 0 50n uic
 
-* readings at the end of the run
+* readings just before the supply step
 let vrefn = v(vrefn)
 let vsgp  = v(avdd) - v(vrefp)
-let last  = length(time) - 1
-let vrefn_end = vrefn[last]
-let vsgp_end  = vsgp[last]
+meas tran vrefn_end find vrefn at=99.9u
+meas tran vsgp_end find vsgp at=99.9u
 echo "vrefn = $&vrefn_end"
 echo "vsgp = $&vsgp_end"
 
-* last exit from a 1 mV band about the end value, counted from t = 0
-let outside_n = abs(vrefn - vrefn_end) gt 1m
-let outside_p = abs(vsgp - vsgp_end) gt 1m
+* last exit from a 1 mV band about that value, counted from t = 0
+let ramp = time lt 100u
+let outside_n = (abs(vrefn - vrefn_end) gt 1m) * ramp
+let outside_p = (abs(vsgp - vsgp_end) gt 1m) * ramp
 let settle_n = vecmax(outside_n * time) * 1e6
 let settle_p = vecmax(outside_p * time) * 1e6
 
@@ -83,5 +85,9 @@ let settle = settle_n + (settle_p - settle_n) * (settle_p gt settle_n)
 echo "settle_n_us = $&settle_n"
 echo "settle_p_us = $&settle_p"
 echo "settle_us = $&settle"
+
+* records for the damping after the supply step
+wrdata refstart_vrefn.txt vrefn
+wrdata refstart_vsgp.txt vsgp
 .endc
 .end

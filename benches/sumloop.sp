@@ -20,13 +20,18 @@ rphoto anode in 50
 xlaout out 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 xlaref ref 0 sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
-* summer, wired as in gwalt_summer with a break in each loop, code 16
+* summer, wired as in gwalt_summer, code 16
+* Each break sits at an amplifier's output pin, ahead of every path that
+* leaves it. A buffer's output feeds its own inverting input and the
+* network, and through the network, vset, the rail, the TIA's current and
+* the 2 ohm supply it also reaches vrefp, so a break on the feedback wire
+* alone would leave that second loop closed.
 xbias avdd 0 ibias_sum ib_refn ib_refp ib_vbg ib_sum gwalt_sumbias
-xbufn avdd 0 vrefn inn1 out1 ib_refn gwalt_opamp
-xbufp avdd 0 vrefp inn2 out2 ib_refp gwalt_opamp
-xbufg avdd 0 vbg   inn3 out3 ib_vbg  gwalt_opamp
-xamp  avdd 0 sum_inp sum_inn out4 ib_sum gwalt_opamp
-xnet  avdd 0 out1 out2 out3 sum_inp sum_inn inn4 avdd 0 0 0 0 vset mon_refn mon_refp
+xbufn avdd 0 vrefn out1 pin1 ib_refn gwalt_opamp
+xbufp avdd 0 vrefp out2 pin2 ib_refp gwalt_opamp
+xbufg avdd 0 vbg   out3 pin3 ib_vbg  gwalt_opamp
+xamp  avdd 0 sum_inp sum_inn pin4 ib_sum gwalt_opamp
+xnet  avdd 0 out1 out2 out3 sum_inp sum_inn out4 avdd 0 0 0 0 vset mon_refn mon_refp
 + gwalt_sumnet
 
 * tester lines
@@ -36,15 +41,15 @@ cmon_rail mon_rail 0 22p
 xmonavdd avdd mon_avdd 0 sky130_fd_pr__res_high_po w=0.35 l=52
 cmon_avdd mon_avdd 0 22p
 
-* injections: driver side outK, feedback side innK
-vinj1 inn1 out1 dc 0 ac 0
-vinj2 inn2 out2 dc 0 ac 0
-vinj3 inn3 out3 dc 0 ac 0
-vinj4 inn4 out4 dc 0 ac 0
-iinj1 0 out1 dc 0 ac 0
-iinj2 0 out2 dc 0 ac 0
-iinj3 0 out3 dc 0 ac 0
-iinj4 0 out4 dc 0 ac 0
+* injections: driver side pinK, load side outK
+vinj1 out1 pin1 dc 0 ac 0
+vinj2 out2 pin2 dc 0 ac 0
+vinj3 out3 pin3 dc 0 ac 0
+vinj4 out4 pin4 dc 0 ac 0
+iinj1 0 pin1 dc 0 ac 0
+iinj2 0 pin2 dc 0 ac 0
+iinj3 0 pin3 dc 0 ac 0
+iinj4 0 pin4 dc 0 ac 0
 
 .nodeset v(xrefn.pg)=1.18 v(xrefn.ng)=0.48 v(vrefn)=0.89
 .nodeset v(xrefp.pg)={vdd-0.37} v(xrefp.ng)=0.46 v(xrefp.nc)=0.55 v(xrefp.pc)={vdd-1.12}
@@ -65,7 +70,7 @@ echo "check_vrail = $&check_vrail"
 foreach k 1 2 3 4
   alter vinj$k acmag = 1
   ac dec 20 100 2g
-  let tv = -v(out$k) / v(inn$k)
+  let tv = -v(pin$k) / v(out$k)
   set vplot = "$curplot"
   alter vinj$k acmag = 0
   alter iinj$k acmag = 1

@@ -8,7 +8,8 @@ import re
 
 from gwalt import spice
 
-PARENTS = ("benches/gwalt_harness.spice", "circuits/gwalt_summer.spice")
+HARNESS = "benches/gwalt_harness.spice"
+PARENTS = (HARNESS, "circuits/gwalt_summer.spice")
 TOP = "circuits/gwalt_top.spice"
 LEAVES = ("gwalt_refn", "gwalt_refp", "gwalt_opamp", "gwalt_sumbias", "gwalt_sumnet",
           "gwalt_trimbuf", "gwalt_ldo", "gwalt_core")
@@ -26,6 +27,7 @@ READINGS = (
     ("mon_rail", "v(mon_rail)"),
     ("mon_avdd", "v(mon_avdd)"),
 )
+FIGURE_NAMES = tuple(name for name, _ in READINGS)
 REGISTER_OP = "benches/gwalt_ctrl_op.spice"
 REGISTER_COSIM = "circuits/gwalt_ctrl.spice"
 REGISTER_COMPILED = "build/rtl/gwalt_ctrl_cosim.vvp"
@@ -90,15 +92,17 @@ def register_view(view):
 
 
 def deck(header, netlist, control, bits=(1, 0, 0, 0, 0), top_text=None, extra="",
-         register="op", analysis="op", harness_params="", read_at=None):
+         register="op", analysis="op", harness_params="", read_at=None, harness_text=None):
     """A deck of the channel at the header's supply, models and conditions.
 
     `analysis` is the first analysis of the control block. A deck with the
     co-simulated register runs one analysis only, its transient, and reads
-    the operating values at the time `read_at`.
+    the operating values at the time `read_at`. `harness_text` stands in for
+    the harness file, for a bench that drives the tester's pins itself.
     """
     lines = ["GWALT channel run", header.rstrip()] + leaf_includes(netlist)
-    lines += [spice.include(path) for path in PARENTS]
+    for path in PARENTS:
+        lines.append(harness_text if harness_text and path == HARNESS else spice.include(path))
     lines.append(top_text if top_text else spice.include(TOP))
     lines.append(register_view(register))
     lines.append(spice.include("benches/nodeset.inc"))

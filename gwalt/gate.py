@@ -17,7 +17,7 @@ import os
 import re
 import sys
 
-from gwalt import eye, law as lawmodule
+from gwalt import eye, law as lawmodule, ringing
 
 # Half widths of the windows (V) at a process corner, about the readings
 # that the law was fitted on.
@@ -120,6 +120,11 @@ def main(argv=None):
     parser.add_argument("--deck", default=None,
                         help="the deck that made the log (default: run.sp beside the log)")
     parser.add_argument("--eye", default=None, help="also measure the eye of this wrdata file")
+    parser.add_argument("--ring", action="append", default=[], metavar="NAME=FILE",
+                        help="measure the damping of the wrdata file FILE as NAME")
+    parser.add_argument("--step", type=float, default=None, help="time of the step (s) for --ring")
+    parser.add_argument("--threshold", type=float, default=None,
+                        help="lobe threshold (V) for --ring")
     parser.add_argument("--worst", action="append", default=[],
                         help="print NAME as the least of the NAME_<loop> figures")
     parser.add_argument("--gain-floor", type=float, default=None,
@@ -145,6 +150,11 @@ def main(argv=None):
             figures["swing_mv"] = swing * 1e3
             figures["overshoot_rise_pct"] = 100 * rise / swing
             figures["overshoot_fall_pct"] = 100 * fall / swing
+        if args.ring:
+            if args.step is None or args.threshold is None:
+                raise GateError("--ring needs --step and --threshold")
+            figures.update(ringing.measure(args.ring, os.path.dirname(os.path.abspath(log)),
+                                           args.step, args.threshold))
         for name in args.worst:
             figures = worst(figures, name)
         if args.gain_floor is not None:
@@ -154,7 +164,7 @@ def main(argv=None):
                 figures.pop("pm_deg", None)
                 print("gate: loop gain %.1f dB below %.0f dB, phase margin withheld"
                       % (figures["loop_gain_db"], args.gain_floor))
-    except (OSError, KeyError, ValueError, GateError, eye.EyeError) as error:
+    except (OSError, KeyError, ValueError, GateError, eye.EyeError, ringing.RingError) as error:
         print("gate: %s" % error, file=sys.stderr)
         return 1
     if not figures:

@@ -2,6 +2,7 @@
 * summer_op.sp   set-point transfer of gwalt_summer
 * ============================================================================
 .include ../../build/header/tt.spice
+.include ../../build/header/law.spice
 .include ../../circuits/gwalt_opamp.spice
 .include ../../circuits/gwalt_sumbias.spice
 .include ../../circuits/gwalt_sumnet.spice
@@ -12,9 +13,10 @@
 * sources
 * ----------------------------------------------------------------------------
 vavdd  avdd   0     1.8
-vrefn  vrefn  0     0.8911
+* the fitted tt readings of gwalt/law.json
+vrefn  vrefn  0     {vrefn_tt}
 * vrefp is referred to avdd, so an avdd step holds the reading
-vsgp   avdd   vrefp 1.0434
+vsgp   avdd   vrefp {vsgp_tt}
 vbgsrc vbgsrc 0     1.2
 rbg    vbgsrc vbg   1k
 ibsum  ibias_sum 0  1u
@@ -51,10 +53,10 @@ let tmp = v(xsummer.ib_sum)
 set vib = "$&tmp"
 
 * reference slopes
-dc vrefn 0.80 0.90 0.05
+dc vrefn 0.83 0.93 0.05
 let tmp = (v(vset)[2] - v(vset)[0]) / 0.10
 set dn = "$&tmp"
-dc vsgp 0.70 0.80 0.05
+dc vsgp 0.92 1.02 0.05
 let tmp = (v(vset)[2] - v(vset)[0]) / 0.10
 set dp = "$&tmp"
 dc vavdd 1.70 1.90 0.10
