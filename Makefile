@@ -99,8 +99,10 @@ model-eye: model-fit
 model-code: model-fit
 	$(PYTHON) -m gwalt.modelrecord code $(MODEL_FIT) --out build/model/bw_code.txt
 
+JOBS ?= 2
+
 model-spread: layout rtl
-	signoff sim signoff/gwalt.toml model --corner tt --samples 200 -j 2 --out build/model/mismatch
+	signoff sim signoff/gwalt.toml model --corner tt --samples 200 -j $(JOBS) --out build/model/mismatch
 	$(PYTHON) -m gwalt.modelrecord spread build/model/mismatch/spec/model --samples 200 \
 	    --out build/model/bw_spread.txt
 
@@ -133,8 +135,12 @@ layout-%: layout/%.tcl layout/draw.tcl
 layout-png: layout
 	$(PYTHON_EXE) layout/plot.py build/gds/gwalt_core.gds doc/img/gwalt_core.png
 
-supply:
+.PHONY: refstep
+supply: layout rtl
 	signoff sim signoff/gwalt.toml supply --corner tt,ss,ff,sf,fs --out build/signoff-supply
+
+refstep: layout rtl
+	signoff sim signoff/gwalt.toml refstep --corner tt,ss,ff,sf,fs --out build/signoff-refstep
 
 clean:
 	rm -rf build

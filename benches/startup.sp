@@ -12,6 +12,9 @@ vsupply  supply  0 pwl(0 0 10u {vdd})
 vdsupply dsupply 0 pwl(0 0 10u {dvdd})
 xh supply dsupply avdd anode out ref mon_refn mon_refp mon_rail mon_avdd gwalt_harness
 
+* same waveform as the default solver, in four fifths of the time
+.option klu
+
 .control
 set num_threads=1
 tran 20n 80u 0 50n uic

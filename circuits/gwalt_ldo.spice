@@ -78,19 +78,4 @@ xcd9   vrail avss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcd10  vrail avss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 xcd11  vrail avss sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* ----------------------------------------------------------------------------
-* wire loads
-* ----------------------------------------------------------------------------
-cw_gate   gate   avss 150f
-cw_zero   zero   avss 30f
-cw_vfb    vfb    avss 20f
-cw_tap    tap    avss 5f
-cw_tail   tail   avss 5f
-cw_foldl  foldl  avss 5f
-cw_foldr  foldr  avss 5f
-cw_mirror mirror avss 5f
-cw_nbias  nbias  avss 20f
-cw_ncasc  ncasc  avss 5f
-cw_pcasc  pcasc  avss 5f
-
 .ends gwalt_ldo

@@ -45,14 +45,4 @@ xrz   first zero avss sky130_fd_pr__res_high_po w=1 l=130
 xcc   zero out sky130_fd_pr__cap_mim_m3_1 w=32 l=32
 *   2 pF sets the unity-gain frequency near 1 MHz
 
-* ----------------------------------------------------------------------------
-* wire loads
-* ----------------------------------------------------------------------------
-cw_tail   tail   avss 3f
-cw_mirror mirror avss 3f
-cw_first  first  avss 5f
-cw_zero   zero   avss 3f
-cw_nbias  nbias  avss 5f
-cw_out    out    avss 10f
-
 .ends gwalt_opamp

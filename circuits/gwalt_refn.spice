@@ -120,17 +120,4 @@ xmu3_3 nx ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.
 xmu3_4 nx ng avss avss sky130_fd_pr__nfet_01v8_lvt w=1 l=3 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmu4 pg nx ng avss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42    $ kick, off once ng rises
 
-* ----------------------------------------------------------------------------
-* wire loads
-* ----------------------------------------------------------------------------
-cw_pg pg avss 10f
-cw_ng ng avss 10f
-cw_na na avss 5f
-cw_nb nb avss 5f
-cw_ns1 ns1 avss 5f
-cw_ns2 ns2 avss 5f
-cw_d1 d1 avss 5f
-cw_d2 d2 avss 5f
-cw_vrefn vrefn avss 20f
-cw_nx nx avss 5f
 .ends

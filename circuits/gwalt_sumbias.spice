@@ -24,10 +24,4 @@ xms1  sink1 nbias avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4
 xms2  sink2 nbias avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xms3  sink3 nbias avss avss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* ----------------------------------------------------------------------------
-* wire loads
-* ----------------------------------------------------------------------------
-cw_ibias_sum ibias_sum avss 20f
-cw_nbias     nbias     avss 30f
-
 .ends gwalt_sumbias

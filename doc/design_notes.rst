@@ -357,7 +357,7 @@ The former pairs' wide-side current, a difference of a pMOS and an nMOS
 mirror, fell with temperature relative to Ip, and the pair lengths had been
 set with that term in. Without it each step is nUT ln(ratio) alone. The
 wide side's leg was raised from 0.5 to about 0.78 Ip, which brings the drift
-at tt from +13.9 to +7.4 mV, but at fs avdd - vrefp still rises 34.2 mV from
+at tt from +13.9 to +7.4 mV, but at fs avdd - vrefp still rises 33.9 mV from
 0 to 70 C against 2.7 mV before (table 2.2). With Ptau near 1 the rail
 follows it. The trim is made at one temperature and does not remove it.
 
@@ -396,6 +396,55 @@ reference (vrefn 0.852 V against 0.877 V, inside its window), so the offset
 is printed. The case stays in as a listed miss (xfail). A kick that never
 fires is caught in CI by ref_startup (fault refn_no_kick).
 
+1.31 Two generated devices shared one cell
+------------------------------------------
+
+The first drawing of gwalt_ldo had 768 DRC errors. Magic names a generated
+cell by a short hash of its parameters, and pfet_01v8 8/0.5 and 4/0.5, both
+of one finger, hashed alike, so the second device was drawn into the first
+one's cell. layout/gwalt_ldo.tcl gives every generated device a parameter
+``tag`` of its own, which changes no geometry.
+
+1.32 gwalt_opamp's Miller MIM is wider than the generator allows
+----------------------------------------------------------------
+
+The kit's generator refuses a MIM side over 30 um, and the schematic's Cc is
+32 x 32 um. The script raises the generator's wmax and lmax to 32 um. The
+plate passes both DRC decks, so the size was kept.
+
+1.33 Every unit of gwalt_refn's nMOS array was a diode
+------------------------------------------------------
+
+The first row builder of gwalt_refn tied each 1/3 unit's gate to its own
+drain, so every tail, sink and K2 unit was drawn diode-connected. LVS
+refused it. Every unit of that array now takes ng as its gate.
+
+1.34 Folded resistors extract short
+-----------------------------------
+
+gwalt_ldo's two 190 kohm cascode-bias resistors are drawn as two-finger
+snakes, because a straight 190 um body does not fit the cell. Magic
+extracts such a snake 3.77 um shorter than its two fingers, which is past
+LVS's 1%. Each finger is drawn longer by half of that, and the resistor
+extracts at 189.9 um.
+
+1.35 The trim buffer's level read as a figure without its prefix
+----------------------------------------------------------------
+
+A static buffer sits within microvolts of its rail, and signoff read 0.037
+mV as a figure missing its unit's prefix, so the row trimbuf_level was not
+measured. The bench lists the figure in ``as_printed``.
+
+1.36 The summer's loop break left a second loop closed
+------------------------------------------------------
+
+sumloop put each probe on the wire from an amplifier's output to its
+inverting input. The vrefp buffer's output also reaches its non-inverting
+input through the network, vset, the rail, the TIA's current and the 2 ohm
+supply, so that path stayed closed and the measured loop gain was capped
+near 30 dB (section 3.1). Each probe now sits at the amplifier's output pin,
+ahead of every path that leaves it.
+
 2 Recorded runs
 ===============
 
@@ -430,17 +479,18 @@ corners.
 -------------------
 
 ``make ref-drift`` runs benches/blocks/ref_drift.sp, both references loaded
-by a follower gate, at 0, 27 and 70 C. The table gives the drift from 0 to
-70 C and the spread over the three temperatures.
+by a follower gate, at 0, 27 and 70 C (schematic, on the present
+gwalt_refp). The table gives the drift from 0 to 70 C and the spread over the
+three temperatures.
 
 ======== ======================= =========================
 Process  vrefn drift (spread)    avdd - vrefp drift (spread)
 ======== ======================= =========================
-tt       +5.14 mV (5.14 mV)      +7.40 mV (9.76 mV)
-ss       +6.05 mV (6.05 mV)      +6.12 mV (8.26 mV)
-ff       +4.95 mV (4.95 mV)      +17.05 mV (17.67 mV)
-sf       +6.65 mV (6.65 mV)      +5.24 mV (7.54 mV)
-fs       +3.96 mV (3.96 mV)      +34.20 mV (34.20 mV)
+tt       +5.14 mV (5.14 mV)      +7.10 mV (9.54 mV)
+ss       +6.05 mV (6.05 mV)      +5.76 mV (8.00 mV)
+ff       +4.95 mV (4.95 mV)      +16.84 mV (17.51 mV)
+sf       +6.65 mV (6.65 mV)      +4.97 mV (7.33 mV)
+fs       +3.87 mV (3.87 mV)      +33.94 mV (33.94 mV)
 ======== ======================= =========================
 
 2.3 Reference mismatch by device
@@ -573,6 +623,66 @@ The planted fault tests/cases/rf_split.patch draws the TIA's Rf in two
 series halves with their own heads. LVS still matches, and the extracted
 channel gives 62.80 dBohm at tt on the first drawn core, so zt fails. The
 fault is caught on the present core (run ``signoff run --only faults``).
+
+2.8 Drawn leaf cells
+--------------------
+
+``make layout`` draws every cell from its own script in layout/, each on the
+procedures of layout/draw.tcl, and ``signoff run signoff/gwalt_blocks.toml``
+checks the five leaf cells below alone, each with DRC (KLayout and Magic),
+LVS and one row from a short bench of the extracted cell. The table gives
+each cell's area, its arrangement and its row (run ``signoff run
+signoff/gwalt_blocks.toml``, extracted).
+
+============== ========= ======================================= ===================================
+Cell           Area      Arrangement                             Row on the cell alone
+                (um2)
+============== ========= ======================================= ===================================
+gwalt_refn     19922     sensing devices in one row with end     sigma of vrefn over 30 samples at
+                         dummies; the wide sides in halves and   tt, 5.80 mV (limit 10)
+                         the diode copies ABBA; the 1/3 units
+                         in one 3 x 16 array; the pMOS 1/12
+                         units in a 3 x 9 array about xmp2;
+                         start-up apart
+gwalt_ldo      16318     input pair, fold sinks and cascode      loop phase margin with the core and
+                         mirror ABBA with dummies; pass device   the decap, 84.8 (ff) to 86.7 deg
+                         as one 40-finger block at the rail's    (sf), limit 50
+                         edge; decap MIMs over the amplifier
+gwalt_opamp    1822      input pair and mirror ABBA with         input offset as a follower, -4.07
+                         dummies, the MIM over the rows          to +5.62 mV at 3 sigma over 30
+                                                                 samples at tt (limit +-6.4)
+gwalt_trimbuf  46.4      one row, nMOS in a tap ring on dvss,    worst level from its rail with the
+                         pMOS in an n-well on dvdd               tap tree's gates, 0.037 mV (ff),
+                                                                 limit 50
+gwalt_sumbias  360.4     sinks common-centroid about their       worst sink against its 1 uA, 2.08%
+                         diode, dummies at both ends             (ff), limit 5
+============== ========= ======================================= ===================================
+
+Two arrangements could not hold an exact centroid. In gwalt_refn, xmp1 and
+xmp2 are single units, so xmp1 sits beside xmp2 with a dummy at its mirror
+position, and the tails xmt1 and xmt2 have seven units each, whose odd units
+share the middle of the array, 0.95 um off centre. gwalt_opamp's 45 kohm Rz
+is drawn as five series segments of 26 um under the rows. LVS merges them,
+but each segment brings its own heads, so it extracts at 44.1 kohm against
+42.6 kohm for one body of 130 um (+3.6%), which moves the amplifier's zero
+by as much.
+
+2.9 Buffer offset budget
+------------------------
+
+The trim brings the rail onto the law evaluated on MON_REFN and MON_REFP,
+which read the buffered references, so the offsets of the vrefn and vrefp
+buffers pass into the rail after trim, while the summing amplifier's, the
+VBG buffer's and the regulator's are trimmed out. The rail error after trim
+is held to 12 mV at 3 sigma. The trim's quantisation is uniform over one
+LSB of 6 mV, a sigma of 1.73 mV and 5.2 mV at 3 sigma, which leaves
+(12^2 - 5.2^2)^0.5 = 10.8 mV. The buffers are given half of that variance,
+7.65 mV at 3 sigma of rail, and the readout and settling of the procedure
+the other half. A buffer's offset reaches the rail times Ntau (vrefn buffer,
+0.469) or Ptau (vrefp buffer, 1.103), so two buffers with the same spread
+give (0.469^2 + 1.103^2)^0.5 = 1.199 times one buffer's offset. Each
+gwalt_opamp's input offset is therefore held to 7.65 / 1.199 = 6.4 mV at 3
+sigma, the limit of the row opamp_offset.
 
 3 Observations
 ==============

@@ -9,8 +9,8 @@ GWALT design review table
 1 Findings
 ==========
 
-The table below holds every finding of the plan's review and of the second
-review of the plan, each with the case that fails, its severity, the fix in
+The table below holds every finding of the three reviews of the plan and of
+the landed design, each with the case that fails, its severity, the fix in
 the design and the test or run that covers it. Status is one of covered (the
 covering test or run exists and is run in CI), partly covered and open. Open
 items are listed in ``signoff/pending``.
@@ -143,7 +143,7 @@ items are listed in ``signoff/pending``.
      - The trim bench becomes a transient with gwalt_ctrl in d_cosim.
      - trim rows with the register in d_cosim, faults
        ctrl_bit_reverse_logic (fails logic_bench) and ctrl_bit_reverse_trim
-       (fails rail_error)
+       (fails trim_step, row 22)
      - covered
    * - 16
      - The planned faults do not test what the plan claimed.
@@ -151,8 +151,9 @@ items are listed in ``signoff/pending``.
      - The layout fault splits Rf into two series halves, one circuit fault
        drops gwalt_refn's start-up kick and one drops a Miller MIM.
      - ``[[fault]]`` entries rf_split (fails zt on the extracted channel),
-       refn_no_kick (fails ref_startup) and miller_drop (fails tia_peaking,
-       the model bench's dominant pole moves from 6.33 to 12.34 MHz at tt)
+       refn_no_kick (fails ref_startup, row 20) and miller_drop (fails
+       tia_peaking, the model bench's dominant pole moves from 6.33 to
+       12.34 MHz at tt)
      - covered
    * - 17
      - The procedure reads AVDD outside the chip, so supply drop becomes
@@ -162,6 +163,64 @@ items are listed in ``signoff/pending``.
        the procedure.
      - trim bench with 2 ohm and 10 mA of other blocks, row
        ``trim_supply_drop``, ``tests/test_trim.py``
+     - covered
+
+   * - 18
+     - The summer's loop probes sat on each amplifier's feedback wire. The
+       vrefp buffer's output also returns to its input through the network,
+       vset, the rail, the TIA's current and the 2 ohm supply, so its loop
+       gain read about 30 dB whatever the amplifier's gain, and the margin
+       at sf was withheld (29.8 dB against the 30 dB floor).
+     - serious
+     - Each probe sits at the amplifier's output pin, ahead of every path
+       that leaves it.
+     - sumloop at every corner with its 30 dB floor, row ``sum_pm``
+       (design notes, section 3.1)
+     - covered
+   * - 19
+     - AVSS and DVSS meet in the substrate once the digital island is drawn
+       beside the analog cells, so the macro's extraction shorts the two
+       ports and writes no netlist.
+     - blocking
+     - gwalt_ctrl and the trim buffers in a deep n-well with an n-well ring
+       on DVDD; the register's LVS view written from the flow with its
+       supplies.
+     - gwalt_top's LVS, once the macro is assembled
+     - open, listed in ``signoff/pending`` under gwalt_top
+   * - 20
+     - A circuit fault in a drawn cell patched only the netlist, while
+       every bench simulates the extraction of the clean layout.
+     - blocking
+     - tests/cases/refn_no_kick.patch removes the kick from the netlist and
+       from layout/gwalt_refn.tcl, and its entry redraws only gwalt_refn.
+     - fault refn_no_kick, row ``ref_startup`` on the extracted cell
+     - covered
+   * - 21
+     - Drawing the trim ladder from the network's 0.35/100 units drops the
+       ladder current from 12.5 to 0.38 uA and bends the rail by -7.0 mV
+       at code 26 and +5.7 mV at code 7.
+     - blocking
+     - gwalt_sumnet is drawn as two arrays, the network's units and the
+       ladder's 1/8 segments in their own row.
+     - gwalt_sumnet's own row and ``rail_error``, once it is drawn
+     - open, listed in ``signoff/pending`` under gwalt_sumnet
+   * - 22
+     - An INL about a line through the loaded codes cannot see a reversed
+       register, whose codes all land six codes high.
+     - serious
+     - The trim-step figure is the worst miss from rail(16) +
+       (code - 16) LSB with the design LSB, on codes 2, 6, 19 and 23.
+     - trimstep bench, row ``trim_step`` at every corner, fault
+       ctrl_bit_reverse_trim (misses by 5.8 to 6.1 LSB at tt),
+       ``tests/test_trimstep.py``
+     - covered
+   * - 23
+     - The register's fault reran the 30-sample rail_error row in series
+       on one core and set most of CI's time.
+     - serious
+     - The fault fails the five-run trim-step row, the drawn leaves share
+       one configuration, and each fault redraws only its own cell.
+     - CI's elapsed time, printed at the end of ``.ci/run``
      - covered
 
 2 Recorded runs

@@ -4,7 +4,9 @@
 """Codes loaded through gwalt_ctrl, held until the rail settles.
 
 The part is held in reset (code 16) from the operating point, which the
-co-simulated register leaves at code 0, until the rail has settled. Then
+co-simulated register leaves at code 0, until the rail has settled. At ss the
+rail settles with a time constant near 2.5 us, so each code is held for
+20 us. Then
 reset is released with TRIM_LOAD high, and each code of CODES is put on TRIM
 and loaded by one clock edge. The rail is read just before the next code
 arrives. Each step is held to the trim procedure's own model of the
@@ -24,10 +26,10 @@ from gwalt import channel_deck, gate, law as lawmodule, spice
 CODES = (2, 6, 19, 23)
 
 # tester sequence (s)
-RESET_READ = 12e-6
-RELEASE = 12.2e-6
-FIRST_EDGE = 13e-6
-HOLD = 12e-6
+RESET_READ = 20e-6
+RELEASE = 20.2e-6
+FIRST_EDGE = 21e-6
+HOLD = 20e-6
 LEAD = 0.5e-6
 READ_AHEAD = 0.1e-6
 CLOCK_HIGH = 0.5e-6
@@ -172,7 +174,7 @@ def main():
         law = lawmodule.load()
         plan = schedule()
         control, names = rail_readout(plan)
-        end = plan[-1]["read"]
+        end = plan[-1]["read"] + READ_AHEAD
         deck = channel_deck.deck(header, netlist, control, register="cosim",
                                  analysis="tran %s %g" % (STEP, end),
                                  harness_text=harness_with_tester(dvdd, plan),
