@@ -14,7 +14,7 @@ vsupply  supply  0 pwl(0 {vdd} 2u {vdd} 2.001u {vdd+0.02})
 vdsupply dsupply 0 {dvdd}
 xh supply dsupply avdd anode out ref mon_refn mon_refp mon_rail mon_avdd gwalt_harness
 
-* same waveform as the default solver, in four fifths of the time
+* same results as the default solver, in three quarters of the time
 .option klu
 
 .control

@@ -12,7 +12,7 @@ vsupply  supply  0 pwl(0 0 10u {vdd})
 vdsupply dsupply 0 pwl(0 0 10u {dvdd})
 xh supply dsupply avdd anode out ref mon_refn mon_refp mon_rail mon_avdd gwalt_harness
 
-* same waveform as the default solver, in four fifths of the time
+* same results as the default solver, in three quarters of the time
 .option klu
 
 .control

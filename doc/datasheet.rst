@@ -139,9 +139,10 @@ characterisation corners combine them as listed in section 4.
 
 Every figure below comes from one run, ``signoff run signoff/gwalt.toml``
 (run folder build/signoff/gwalt), unless its line names another. The
-whole-channel figures simulate the drawn core extracted from its layout
-(capacitance only) with the other blocks as schematics, and are marked
-extracted. Figures marked schematic come from transistor schematics alone,
+whole-channel figures simulate the six drawn cells (gwalt_core, gwalt_refn,
+gwalt_ldo, gwalt_opamp, gwalt_trimbuf and gwalt_sumbias) extracted from their
+layouts (capacitance only), with gwalt_refp and gwalt_sumnet as schematics
+with estimated wire loads, and are marked extracted. Figures marked schematic come from transistor schematics alone,
 and figures marked model from model/gwalt_tia.va. The corners are tt
 (1.8 V, 27 C), ss (1.7 V, 0 C, resistors and capacitors high), ff (1.9 V,
 70 C, low), sf (1.7 V, 70 C) and fs (1.9 V, 0 C).
@@ -173,22 +174,22 @@ corner at code 16.
      - 59.94
    * - -3 dB bandwidth (MHz)
      - at least 300
-     - 416.4
-     - 330.7
-     - 512.7
-     - 445.6
-     - 391.4
+     - 415.6
+     - 329.7
+     - 512.2
+     - 445.2
+     - 390.5
    * - Peaking (dB)
      - at most 1
      - 0.25
      - 0.01
-     - 0.71
+     - 0.72
      - 0.21
      - 0.40
    * - Eye opening, PRBS7 at 622.08 Mb/s, 0 to 100 uA, 100 ps edges (mV)
      - at least 60
      - 99.5
-     - 105.2
+     - 105.1
      - 86.5
      - 101.9
      - 97.1
@@ -197,15 +198,15 @@ corner at code 16.
      - 13.1, 6.0
      - 7.2, 2.6
      - 16.1, 11.0
-     - 10.9, 7.0
-     - 16.8, 5.2
+     - 10.9, 7.1
+     - 17.9, 5.9
    * - Input-referred noise to 500 MHz, from .noise (uA rms)
      - at most 0.5
      - 0.124
      - 0.103
-     - 0.154
+     - 0.153
      - 0.130
-     - 0.121
+     - 0.120
 
 .. image:: img/zt_corners.png
    :alt: Zt against frequency at the five corners
@@ -226,20 +227,20 @@ the figures below (crossings bench, extracted).
      - Peaking (dB)
    * - ss, 1.7 V, 0 C, passives low
      - 58.54
-     - 459.3
+     - 458.2
      - 0.48
    * - ff, 1.7 V, 70 C, passives high
      - 61.39
-     - 379.3
+     - 378.8
      - 0.06
    * - ss, 1.7 V, 70 C, passives high
      - 61.25
-     - 381.5
+     - 380.7
      - 0.12
    * - ff, 1.9 V, 0 C, passives low
      - 58.73
-     - 456.5
-     - 0.35
+     - 456.3
+     - 0.36
 
 4.2 Compensation
 ----------------
@@ -258,30 +259,30 @@ rail made by the compensation and with vset held at its tt value
      - Rail minus the law (mV)
      - Bandwidth, vset held (MHz)
    * - tt
-     - 416.4
+     - 415.6
      - 1.3503
      - +0.33
-     - 416.4
+     - 415.6
    * - ss
-     - 414.7
-     - 1.4601
-     - -0.32
-     - 329.5
+     - 413.6
+     - 1.4597
+     - -0.30
+     - 329.0
    * - ff
-     - 410.8
-     - 1.2384
-     - +0.98
-     - 483.8
+     - 410.4
+     - 1.2388
+     - +0.95
+     - 482.9
    * - sf
-     - 419.3
-     - 1.4647
-     - -0.61
-     - 324.0
+     - 418.8
+     - 1.4651
+     - -0.77
+     - 323.5
    * - fs
-     - 414.8
-     - 1.2437
-     - +1.29
-     - 482.6
+     - 413.9
+     - 1.2432
+     - +1.44
+     - 481.7
 
 The ratio of the largest to the smallest bandwidth is 1.021 with
 compensation (limit 1.3, stretch 1.15) and 1.493 with vset held.
@@ -306,37 +307,40 @@ mean plus and minus 3 sigma, or the range where stated.
      - Value
    * - Rail error after trim, 3 sigma (mV)
      - within 12
-     - -8.2 to +9.0
+     - -6.9 to +9.7
    * - Rail error before trim, 3 sigma (mV)
      - printed
-     - -28.8 to +33.1
+     - -29.5 to +28.3
    * - Trim codes chosen (range)
      -
-     - 11 to 19
+     - 13 to 20
    * - Codes to the nearer end of the range (least)
      - at least 1
      - 11
    * - Trimmed bandwidth, sigma/mean
      - at most 0.02
-     - 0.0140 (5.81 MHz on 415.8 MHz)
+     - 0.0159 (6.67 MHz on 418.0 MHz)
    * - Bandwidth with vset held, sigma/mean
      -
-     - 0.0138 (5.76 MHz on 416.5 MHz)
+     - 0.0125 (5.18 MHz on 414.6 MHz)
    * - vrefn, sigma (mV)
      -
-     - 6.27
+     - 5.69
    * - AVDD - vrefp, sigma (mV)
      -
-     - 5.83
+     - 6.17
    * - MON_REFN and MON_REFP against MON_AVDD (slopes)
      -
-     - 0.031 to 0.033, 1.010 to 1.012
+     - 0.032 to 0.034, 1.010 to 1.011
    * - OUT - REF offset, dark, before trim, 3 sigma (mV)
      - within 20
-     - -12.8 to +9.7
+     - -12.5 to +13.2
    * - AVDD drop at the macro in the trim bench (mV)
      - at least 5
      - 26.9 (25.2 at fs)
+   * - Rail step miss through the register, codes 2, 6, 19 and 23 (LSB)
+     - at most 0.5
+     - 0.073 (0.153 at sf)
 
 .. image:: img/bw_mismatch.png
    :alt: trimmed and held bandwidth over the 30 mismatch samples
@@ -367,31 +371,31 @@ for the reference bench).
      - fs
    * - Regulator phase margin, TIA load (deg)
      - at least 50
-     - 86.0
-     - 86.6
-     - 85.8
-     - 88.3
-     - 85.8
+     - 85.5
+     - 86.2
+     - 85.3
+     - 88.0
+     - 85.3
    * - Summing amplifier phase margin, least of four loops (deg)
      - at least 50
+     - 87.9
+     - 89.8
+     - 85.3
+     - 87.5
      - 88.3
-     - 90.2
-     - 84.0
-     - withheld
-     - 88.9
    * - vrefn within 1% after a 10 us ramp (us)
      - at most 50
-     - 15.6
-     - 17.9
-     - 14.5
-     - 17.7
-     - 14.3
+     - 17.0
+     - 19.9
+     - 16.1
+     - 19.4
+     - 15.2
    * - AVDD - vrefp within 1% after a 10 us ramp (us)
      - at most 50
      - 17.7
      - 39.1
-     - 23.7
-     - 15.9
+     - 24.6
+     - 15.8
      - 27.1
    * - Supply current, dark (mA)
      - at most 5.5
@@ -401,10 +405,84 @@ for the reference bench).
      -
      -
 
-Both references, alone with their channel loads, settle within 1 mV at most
-43.8 us after a 10 us ramp over 30 mismatch samples at tt (schematic, limit
-50 us). At sf the vrefp buffer's loop gain reads 29.8 dB, under the bench's
-30 dB floor, so its margin is withheld (section 8).
+Both references, alone with the stages that load them, settle within 1 mV
+at most 44.6 us after a 10 us ramp over 30 mismatch samples at tt
+(extracted gwalt_refn, limit 50 us). After a 20 mV step on the supply with a
+1 ns edge, neither reference rings for more than one cycle beyond 2 mV, at
+any corner (``make refstep``) or in any of the 30 samples. The table gives
+the peak excursion of each reading after the step (``make refstep``,
+extracted).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 11 11 11 11 9
+
+   * - Parameter
+     - Limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - vrefn, peak after the step (mV)
+     -
+     - 5.31
+     - 5.29
+     - 5.31
+     - 5.87
+     - 4.65
+   * - AVDD - vrefp, peak after the step (mV)
+     -
+     - 4.40
+     - 4.56
+     - 4.27
+     - 4.33
+     - 4.41
+
+The supply bench drives the supply ahead of the 2 ohm with the channel dark
+and refers each transfer to the macro's own AVDD (``make supply``,
+extracted). The regulator's loop crosses unity near 0.35 MHz, so the rail
+follows AVDD in this band, and OUT - REF rejects it through the replica.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 13 11 11 11 11 9
+
+   * - Transfer
+     - Limit
+     - tt
+     - ss
+     - ff
+     - sf
+     - fs
+   * - AVDD to rail, 1 MHz (dB)
+     -
+     - -4.79
+     - -4.47
+     - -5.04
+     - -3.73
+     - -5.14
+   * - AVDD to rail, 50 MHz (dB)
+     -
+     - -3.90
+     - -4.03
+     - -3.92
+     - -3.62
+     - -3.77
+   * - AVDD to OUT - REF, 1 MHz (dB)
+     -
+     - -39.40
+     - -36.76
+     - -42.31
+     - -37.51
+     - -40.59
+   * - AVDD to OUT - REF, 50 MHz (dB)
+     -
+     - -15.24
+     - -14.83
+     - -16.02
+     - -14.48
+     - -15.77
 
 .. image:: img/startup_tt.png
    :alt: vrefn, AVDD - vrefp and the rail during the 10 us supply ramp at tt
@@ -464,19 +542,19 @@ gwalt/law.json, which the fit writes.
      - 1.35 V
      - rail at tt, code 16
    * - Ntau
-     - 0.471
+     - 0.469
      - rail per volt of vrefn shift
    * - Ptau
      - 1.103
      - rail per volt of AVDD - vrefp shift
    * - K
-     - 0.114
+     - 0.111
      - VBG term of the summing network
    * - vrefn_tt
      - 0.8775 V
      - vrefn at tt
    * - vsgp_tt
-     - 0.9732 V
+     - 0.9721 V
      - AVDD - vrefp at tt
    * - LSB
      - 6 mV
@@ -580,21 +658,21 @@ same run).
    * - A0 (V/V)
      - 40.6
      - 40.5
-     - 36.1
+     - 36.2
      - 45.2
      - 34.0
    * - Dominant pole (MHz)
-     - 6.33
-     - 5.13
-     - 8.67
-     - 6.44
-     - 6.63
+     - 6.32
+     - 5.12
+     - 8.66
+     - 6.43
+     - 6.62
    * - Further poles, both (GHz)
-     - 3.27
-     - 3.66
+     - 3.26
+     - 3.63
      - 3.00
      - 5.50
-     - 2.00
+     - 1.99
    * - Rf (ohm)
      - 1033
      - 1149
@@ -602,35 +680,35 @@ same run).
      - 1050
      - 1023
    * - Cin (fF)
-     - 79.0
+     - 78.9
      - 75.9
-     - 81.5
+     - 81.4
      - 79.6
      - 79.6
    * - Rail step per code (mV)
      - 5.95
      - 5.91
      - 5.94
-     - 5.90
-     - 5.95
+     - 5.89
+     - 5.96
    * - Bandwidth, model (MHz)
-     - 413.6
-     - 328.5
-     - 508.7
-     - 444.5
-     - 382.7
+     - 413.1
+     - 327.8
+     - 508.4
+     - 444.4
+     - 381.9
    * - Bandwidth, transistors (MHz)
-     - 416.4
-     - 330.7
-     - 512.7
-     - 445.6
-     - 391.4
+     - 415.6
+     - 329.7
+     - 512.2
+     - 445.2
+     - 390.5
    * - Error (%), limit 10
-     - 0.67
-     - 0.67
-     - 0.78
-     - 0.25
-     - 2.24
+     - 0.60
+     - 0.59
+     - 0.73
+     - 0.19
+     - 2.20
 
 The best real-pole fit puts the two further poles at one frequency at every
 corner, where the amplifier has a complex pair. Gain and poles follow the
@@ -655,11 +733,10 @@ the present design unless stated (model).
    * - Record
      - Result
    * - Eye over PRBS15 (32767 bits) at 622.08 Mb/s, ``make model-eye``
-     - 100.68 mV of a 100.78 mV swing, 9.6% overshoot, before the last
-       resize of gwalt_refp. The model is linear, so nothing but the
-       bandwidth limits the eye.
+     - 100.68 mV of a 100.79 mV swing, 9.6% overshoot. The model is
+       linear, so nothing but the bandwidth limits the eye.
    * - Bandwidth against code, ``make model-code``
-     - 343.3 MHz at code 0 to 490.5 MHz at code 31, 4.73 MHz a code
+     - 343.5 MHz at code 0 to 489.9 MHz at code 31, 4.72 MHz a code
    * - Bandwidth over 200 mismatch samples at code 16, ``make model-spread``
      - 411.4 +- 10.2 MHz (2.49%) from the model against 414.8 +- 9.66 MHz
        (2.33%) from the transistors, worst sample error 1.32%, before the
@@ -680,10 +757,12 @@ netlists are built from source and not committed.
      - Source
    * - SPICE schematics
      - circuits/, one subcircuit per cell, gwalt_top at the top
-   * - Layout of gwalt_core
-     - layout/gwalt_core.tcl, drawn by Magic from the kit's device
-       generators (``make layout``), DRC and LVS clean in
-       ``signoff run signoff/gwalt_core.toml``
+   * - Layouts of the drawn cells
+     - layout/CELL.tcl for gwalt_core, gwalt_refn, gwalt_ldo, gwalt_opamp,
+       gwalt_trimbuf and gwalt_sumbias, drawn by Magic from the kit's device
+       generators on layout/draw.tcl (``make layout``), DRC and LVS clean in
+       ``signoff run signoff/gwalt_core.toml`` and ``signoff run
+       signoff/gwalt_blocks.toml``
    * - Trim register RTL
      - rtl/gwalt_ctrl.sv, with its co-simulation view
        circuits/gwalt_ctrl.spice and its ORFS configuration in
@@ -693,6 +772,55 @@ netlists are built from source and not committed.
    * - Trim procedure
      - gwalt/trim.py and gwalt/law.json
 
+The table gives the drawn cells, their areas and the row that each one holds
+alone, from a short bench of the extracted cell (``signoff run
+signoff/gwalt_core.toml`` and ``signoff run signoff/gwalt_blocks.toml``).
+gwalt_refp and gwalt_sumnet are not drawn yet and are simulated as
+schematics.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 42 14 16
+
+   * - Cell
+     - Area (um2)
+     - Row on the cell alone
+     - Limit
+     - Figure
+   * - gwalt_core
+     - 7981
+     - OUT - REF offset, mean +- 3 sigma of 30 samples (mV)
+     - within 20
+     - -11.6 to +13.6
+   * - gwalt_refn
+     - 19922
+     - sigma of vrefn over 30 samples (mV)
+     - at most 10
+     - 5.80
+   * - gwalt_ldo
+     - 16318
+     - loop phase margin with the core and the decap (deg)
+     - at least 50
+     - 84.8 (ff)
+   * - gwalt_opamp
+     - 1822
+     - input offset, mean +- 3 sigma of 30 samples (mV)
+     - within 6.4
+     - -4.07 to +5.62
+   * - gwalt_trimbuf
+     - 46.4
+     - output from its rail with the tap tree's gates (mV)
+     - at most 50
+     - 0.037 (ff)
+   * - gwalt_sumbias
+     - 360.4
+     - each sink against its 1 uA (%)
+     - at most 5
+     - 2.08 (ff)
+
+The buffers' 6.4 mV is their share of the 12 mV rail-error budget, after the
+trim's quantisation (design notes, section 2.9).
+
 The drawn core is shown below (7981 um2, ``make layout-png``).
 
 .. image:: img/gwalt_core.png
@@ -701,32 +829,16 @@ The drawn core is shown below (7981 um2, ``make layout-png``).
 8 Limits not met
 ================
 
-The specification's rows are met except the one below, which is listed in
+Every row of the specification is met. The macro is not assembled yet, and
+gwalt_refp and gwalt_sumnet are not drawn, so their figures come from
+schematics with estimated wire loads. The three are listed in
 signoff/pending.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 20 80
-
-   * - Row
-     - Reason
-   * - sum_pm at sf
-     - The vrefp buffer's loop closes partly through the supply. An
-       injection moves the rail, the TIA's current follows it, and the
-       2 ohm supply turns that into about 30 mV of AVDD for each volt at the
-       buffer's output, which vrefp follows. This second path caps the
-       measured loop gain near 30 dB, and at sf it reads 29.8 dB, under the
-       bench's 30 dB floor, so the margin (92.5 deg as measured) is withheld
-       and the row has no figure there. The other loops and corners give 84.0
-       to 111.2 deg.
 
 The dead-reference case of tests/test_dead_reference.py is a listed miss.
 Its patched copy now converges to a started state of the patched reference
 (vrefn 0.852 V, inside its window), so the offset bench does not withhold
 its figure. A reference whose kick never fires is caught by ref_startup.
 
-gwalt_refp's output drifts 34 mV from 0 to 70 C at fs (17 mV at ff), which
-no row covers and the trim, made at one temperature, does not remove. This
-was measured before the last resize of gwalt_refp (design notes, section
-1.27).
-
+gwalt_refp's output drifts 33.9 mV from 0 to 70 C at fs (16.8 mV at ff),
+which no row covers and the trim, made at one temperature, does not remove
+(``make ref-drift``, schematic, design notes, sections 1.27 and 2.2).

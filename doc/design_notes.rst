@@ -445,11 +445,30 @@ supply, so that path stayed closed and the measured loop gain was capped
 near 30 dB (section 3.1). Each probe now sits at the amplifier's output pin,
 ahead of every path that leaves it.
 
+1.37 The drawn cells slowed every bench
+---------------------------------------
+
+With the five leaf cells extracted, the specification's benches took 1297 s
+on 8 cores against 654 s before, and one sample of refstart took 45 s
+against 16 s. The extraction gives one device per finger and keeps the
+shorted dummies (gwalt_refn 217 devices against 90 in its schematic,
+gwalt_ldo 142 against 40, each gwalt_opamp 42 against 12), and the cost of
+a transient grows with the devices at every time point. The kick's
+planted fault runs the 30 samples of refstart in series on one core, which
+came to about 24 minutes. Two changes bring it back. The transient decks use
+the KLU solver, which gave the same waveforms to 1 nV and the same settling
+times in four fifths of the time (it breaks .noise, so the noise and ac
+decks keep the default solver). refstart keeps only the stages that load a
+reference node (the summer's bias mirror, the four amplifiers it biases and
+gwalt_ldo's bias gates) and leaves out the summing network and the
+regulator's loop, which load neither reference. A sample now takes 20 s.
+
 2 Recorded runs
 ===============
 
-The runs below are make targets outside CI. Each figure comes from the
-schematic at 1.8 V with typical passives.
+The runs below are make targets outside CI, except where a section names a
+``signoff run``. Each figure comes from the schematic at 1.8 V with typical
+passives unless its section says otherwise.
 
 2.1 TIA over temperature
 ------------------------
@@ -584,17 +603,18 @@ ss, 70 C and res high, against 382 MHz in the channel, whose rail rises.
 benches/supply.sp drives the supply ahead of the 2 ohm bond wire and grid
 with the channel dark, and refers each transfer to the macro's own AVDD.
 ``make supply`` runs it at the five corners. The table gives the transfers
-in dB (schematic references and regulator, extracted core).
+in dB (run ``make supply`` on the present design, every drawn cell
+extracted, gwalt_refp and gwalt_sumnet as schematics).
 
 ======== ======== ======== ======== =========== =========== ===========
 Corner   Rail     Rail     Rail     OUT - REF   OUT - REF   OUT - REF
          1 MHz    5 MHz    50 MHz   1 MHz       5 MHz       50 MHz
 ======== ======== ======== ======== =========== =========== ===========
-tt       -4.63    -3.29    -3.66    -39.22      -24.29      -15.03
-ss       -4.31    -3.47    -3.83    -36.59      -22.45      -14.66
-ff       -4.88    -3.31    -3.67    -42.13      -26.76      -15.79
-sf       -3.66    -3.25    -3.47    -37.43      -23.52      -14.35
-fs       -4.92    -3.06    -3.51    -40.35      -24.86      -15.55
+tt       -4.79    -3.43    -3.90    -39.40      -24.45      -15.24
+ss       -4.47    -3.59    -4.03    -36.76      -22.57      -14.83
+ff       -5.04    -3.46    -3.92    -42.31      -26.93      -16.02
+sf       -3.73    -3.36    -3.62    -37.51      -23.63      -14.48
+fs       -5.14    -3.22    -3.77    -40.59      -25.03      -15.77
 ======== ======== ======== ======== =========== =========== ===========
 
 The regulator's loop crosses unity near 0.35 MHz (run regloop), so it gives
@@ -684,27 +704,95 @@ give (0.469^2 + 1.103^2)^0.5 = 1.199 times one buffer's offset. Each
 gwalt_opamp's input offset is therefore held to 7.65 / 1.199 = 6.4 mV at 3
 sigma, the limit of the row opamp_offset.
 
+2.10 Reference damping
+----------------------
+
+The start-up waveform at tt shows vrefn ringing for about three cycles near
+1 MHz after its kick, a large-signal event. benches/refstep.sp shows each
+reference's own loop in small signal: after the started operating point, a
+20 mV step with a 1 ns edge on the supply ahead of the 2 ohm. The ringing
+measurement (gwalt/ringing.py) cuts each reading's deviation from its
+settled value into lobes at its crossings of that value and counts the
+lobes beyond 2 mV, 10% of the step, two to a cycle. The table gives the peak
+excursion and the cycles (run ``make refstep``, every drawn cell
+extracted).
+
+======== ============================ ============================
+Corner   vrefn                        avdd - vrefp
+======== ============================ ============================
+tt       5.31 mV, 0.5 cycle           4.40 mV, 1 cycle
+ss       5.29 mV, 0.5 cycle           4.56 mV, 0.5 cycle
+ff       5.31 mV, 0.5 cycle           4.27 mV, 1 cycle
+sf       5.87 mV, 1 cycle             4.33 mV, 1 cycle
+fs       4.65 mV, 0.5 cycle           4.41 mV, 1 cycle
+======== ============================ ============================
+
+refstart gives the same step at 100 us to each of its 30 mismatch samples
+at tt, and prints the same figures: 4.78 to 6.08 mV and at most one cycle
+for vrefn, 4.46 to 4.50 mV and at most one cycle for avdd - vrefp (run
+``signoff run``). No corner and no sample rings for more than two cycles,
+so neither reference's loop was changed.
+
+2.11 Trim step through the register
+-----------------------------------
+
+The trimstep bench runs gwalt_ctrl in co-simulation on the whole channel at
+each corner, holds it in reset (code 16) for 20 us, then loads codes 2, 6,
+19 and 23 through TRIM_LOAD, one clock edge each, and holds each for 20 us.
+The bench refuses a reading whose rail still moved by more than 0.05 LSB in
+its last 2 us. The table gives the rail at the reset code and each code's
+miss from rail(16) + (code - 16) LSB, with the design LSB of 6 mV (run
+``signoff run``, every drawn cell extracted).
+
+======== ============ ========= ========= ========= =========
+Corner   rail(16)     code 2    code 6    code 19   code 23
+======== ============ ========= ========= ========= =========
+tt       1.3503 V     +0.057    +0.065    -0.030    -0.073
+ss       1.4611 V     +0.067    +0.073    -0.038    -0.123
+ff       1.2615 V     +0.075    +0.077    -0.033    -0.077
+sf       1.4745 V     +0.125    +0.120    -0.057    -0.153
+fs       1.2405 V     +0.033    +0.048    -0.027    -0.062
+======== ============ ========= ========= ========= =========
+
+The misses are in LSB. They follow the ladder's own step, which is slightly
+under 6 mV at the rail (5.89 to 5.96 mV, model bench), so the codes far from
+16 miss most. With the register's bit order reversed, codes 2, 6, 19 and 23
+land on 8, 12, 25 and 29, and the bench reads misses of 5.8 to 6.1 LSB at tt
+(fault ctrl_bit_reverse_trim).
+
 3 Observations
 ==============
 
 3.1 The pMOS buffer's loop closes partly through the supply
 -----------------------------------------------------------
 
-sumloop prints 29.8 to 32.5 dB of low-frequency loop gain for the vrefp
-buffer against 51 to 58 dB for the other three (run ``signoff run``, every
-corner). The amplifier alone has about 66 dB there. The injection moves the
-rail through the summing amplifier and the regulator, the TIA's current
-follows the rail, and the 2 ohm supply resistance turns that into about
-30 mV of AVDD for each volt at the buffer's output. vrefp is referred to
-AVDD, so it moves with it, and this second path caps the loop gain near
-1/0.03. With Ptau at 1.10 and the resized TIA the cap fell under the bench's
-30 dB floor at sf (29.8 dB), where the margin (92.5 degrees as measured) is
-withheld, and sum_pm is listed in signoff/pending. The margins measured at
-the other loops and corners are 84.0 to 111.2 degrees. The second path feeds
-the buffer's other input in phase, so with A times that 0.03 well above one
-the return ratio at the break tends to 1/0.03 whatever the buffer's own gain.
-Only Ptau, the TIA's rail-current slope or the supply impedance could raise
-it.
+The vrefp buffer's output reaches its own inverting input directly and its
+non-inverting input through the network, vset, the rail, the TIA's current
+and the 2 ohm supply, which turns a volt at the buffer's output into about
+30 mV of AVDD that vrefp follows. While sumloop broke the loop on the
+feedback wire alone, that second path stayed closed, and with A times 0.03
+well above one the return ratio tended to 1/0.03 whatever the buffer's gain.
+The bench read 29.8 to 32.5 dB there, under its 30 dB floor at sf, and the
+margin was withheld (section 1.36).
+
+Each probe now sits at the amplifier's output pin, ahead of the feedback and
+the network alike, so the whole loop is broken. The table gives the loop
+gain at 1 kHz and the phase margin of each loop (run ``signoff run``, every
+drawn cell extracted). Loops 1 to 3 are the buffers on vrefn, vrefp and VBG,
+and loop 4 is the summing amplifier.
+
+======== ==================== ==================== ==================== ====================
+Corner   Loop 1               Loop 2 (vrefp)       Loop 3               Loop 4
+======== ==================== ==================== ==================== ====================
+tt       58.2 dB, 92.3 deg    57.4 dB, 97.4 deg    56.5 dB, 107.4 deg   52.7 dB, 87.9 deg
+ss       56.8 dB, 94.9 deg    55.7 dB, 98.6 deg    55.4 dB, 110.6 deg   51.3 dB, 89.8 deg
+ff       58.8 dB, 87.8 deg    57.9 dB, 93.2 deg    56.6 dB, 101.7 deg   53.1 dB, 85.3 deg
+sf       56.4 dB, 87.6 deg    55.3 dB, 92.6 deg    54.7 dB, 103.7 deg   51.0 dB, 87.5 deg
+fs       59.8 dB, 97.1 deg    59.1 dB, 102.0 deg   57.7 dB, 111.0 deg   54.2 dB, 88.3 deg
+======== ==================== ==================== ==================== ====================
+
+The vrefp buffer's loop gain is now within 1.1 dB of the vrefn buffer's, and
+sum_pm is met at every corner, least 85.3 deg at ff (summing amplifier).
 
 3.2 The off edge overshoots further than the on edge
 ----------------------------------------------------

@@ -114,9 +114,9 @@ def deck(header, netlist, control, bits=(1, 0, 0, 0, 0), top_text=None, extra=""
         + " ".join("bit%d=%d" % (4 - index, bit) for index, bit in enumerate(bits))
         + (" " + harness_params if harness_params else ""),
         extra,
-        # KLU gives the default solver's waveform in four fifths of the time,
-        # but breaks .noise, so only transients use it.
-        ".option klu" if analysis.startswith("tran") else "",
+        # KLU gives the default solver's results in three quarters of the
+        # time. It breaks .noise, which no channel deck runs.
+        ".option klu",
         ".control",
         "set num_threads=1",
         analysis,

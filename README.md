@@ -27,64 +27,82 @@ the thresholds holds the bandwidth across process.
 The table gives each row of the specification at tt (1.8 V, 27 C) and its
 worst over the five corners, as printed by `signoff run signoff/gwalt.toml`
 (run folder build/signoff/gwalt). Every whole-channel figure simulates the
-drawn core (TIA and replica) extracted from its layout, with the other blocks
-as schematics. signoff's own table calls such a mixed run schematic. The
-model row comes from the Verilog-A model against the same transistors. Open
-rows are listed in signoff/pending.
+six drawn cells (gwalt_core, gwalt_refn, gwalt_ldo, gwalt_opamp,
+gwalt_trimbuf and gwalt_sumbias) extracted from their layouts, with
+gwalt_refp and gwalt_sumnet as schematics with estimated wire loads.
+signoff's own table calls such a mixed run schematic. The model row comes
+from the Verilog-A model against the same transistors. Parts not built yet
+are listed in signoff/pending.
 
 | Row | Limit | tt | Worst over the corners |
 |---|---|---|---|
 | Midband transimpedance | 58.5 to 61.5 dBohm | 60.06 dBohm | 58.96 dBohm (ff) |
-| -3 dB bandwidth | at least 300 MHz | 416.4 MHz | 330.7 MHz (ss) |
-| TIA peaking | at most 1 dB | 0.25 dB | 0.71 dB (ff) |
+| -3 dB bandwidth | at least 300 MHz | 415.6 MHz | 329.7 MHz (ss) |
+| TIA peaking | at most 1 dB | 0.25 dB | 0.72 dB (ff) |
 | Bandwidth max/min over process, compensated | at most 1.3 | 1.021 | |
-| Bandwidth max/min, rail held at tt | printed | 1.493 | |
+| Bandwidth max/min, rail held at tt | printed | 1.492 | |
 | Eye opening, PRBS7 at 622 Mb/s, 100 uA p-p | at least 60 mV | 99.5 mV | 86.5 mV (ff) |
-| OUT-REF offset, mean +- 3 sigma of 30 samples | within 20 mV | -12.8 to +9.7 mV | |
-| Input-referred noise to 500 MHz | at most 0.5 uA | 0.124 uA | 0.154 uA (ff) |
-| Rail error after trim, mean +- 3 sigma of 30 samples | within 12 mV | -8.2 to +9.0 mV | |
-| Rail error before trim, mean +- 3 sigma of 30 samples | printed | -28.8 to +33.1 mV | |
+| OUT-REF offset, mean +- 3 sigma of 30 samples | within 20 mV | -12.5 to +13.2 mV | |
+| Input-referred noise to 500 MHz | at most 0.5 uA | 0.124 uA | 0.153 uA (ff) |
+| Rail error after trim, mean +- 3 sigma of 30 samples | within 12 mV | -6.9 to +9.7 mV | |
+| Rail error before trim, mean +- 3 sigma of 30 samples | printed | -29.5 to +28.3 mV | |
 | Trim codes to the nearer end of the range | at least 1 | 11 (least of 30 samples) | |
-| Trimmed bandwidth sigma/mean, 30 samples (project row) | at most 0.02 | 0.0140 | |
-| Summing amplifier phase margin, least of four loops | at least 50 deg | 88.3 deg | 84.0 deg (ff), withheld at sf, open |
-| Regulator phase margin | at least 50 deg | 86.0 deg | 85.8 deg (fs) |
-| vrefn start-up to 1% | at most 50 us | 15.6 us | 17.9 us (ss) |
+| Trimmed bandwidth sigma/mean, 30 samples (project row) | at most 0.02 | 0.0159 | |
+| Rail step miss through the register (project row) | at most 0.5 LSB | 0.073 LSB | 0.153 LSB (sf) |
+| Summing amplifier phase margin, least of four loops | at least 50 deg | 87.9 deg | 85.3 deg (ff) |
+| Regulator phase margin | at least 50 deg | 85.5 deg | 85.3 deg (fs) |
+| vrefn start-up to 1% | at most 50 us | 17.0 us | 19.9 us (ss) |
 | avdd - vrefp start-up to 1% | at most 50 us | 17.7 us | 39.1 us (ss) |
-| Both references within 1 mV, 30 samples (project row) | at most 50 us | 43.8 us (latest) | |
+| Both references within 1 mV, 30 samples (project row) | at most 50 us | 44.6 us (latest) | |
 | Supply current, dark | at most 5.5 mA | 3.46 mA | |
-| Model bandwidth against the transistors | at most 10% | 0.67% | 2.24% (fs) |
+| Model bandwidth against the transistors | at most 10% | 0.60% | 2.20% (fs) |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | |
 | Flow violations, setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns | 0, 38.615 ns, 0.244 ns | |
 | AVDD drop in the trim bench (project row) | at least 5 mV | 26.9 mV | 25.2 mV (fs) |
 
 The four crossings of process against supply, temperature and passives
-(project rows) give 58.54 to 61.39 dBohm, at least 379 MHz and at most
-0.48 dB of peaking. The drawn core is 7981 um2 (`signoff run
-signoff/gwalt_core.toml`), with DRC and LVS clean and a dark offset of -11.6
-to +13.6 mV at 3 sigma of 30 samples on its own. The summing amplifier's
-margin is withheld at sf because the vrefp buffer's loop gain reads 29.8 dB
-against the bench's 30 dB floor (doc/design_notes.rst, section 3.1). All five
-planted faults are caught: the Rf split (zt), the reference without its kick
-(ref_startup), the dropped Miller MIM (tia_peaking) and gwalt_ctrl's reversed
-bit order (logic_bench and rail_error).
+(project rows) give 58.54 to 61.39 dBohm, at least 378.8 MHz and at most
+0.48 dB of peaking. All five planted faults are caught: the Rf split (zt),
+the reference drawn and netlisted without its kick (ref_startup), the
+dropped Miller MIM (tia_peaking) and gwalt_ctrl's reversed bit order
+(logic_bench and trim_step, which it misses by about 6 LSB).
+
+Six cells are drawn, each by its own Magic script on the kit's device
+generators, and each is checked alone: gwalt_core by `signoff run
+signoff/gwalt_core.toml`, the five others by `signoff run
+signoff/gwalt_blocks.toml`. Both end SIGNOFF PASS, with DRC (KLayout and
+Magic) and LVS clean. The table gives each cell's area and the project row
+on the cell alone, from a short bench of the extracted cell (same runs).
+
+| Cell | Area | Row on the cell alone | Limit | Figure |
+|---|---|---|---|---|
+| gwalt_core | 7981 um2 | OUT-REF offset, mean +- 3 sigma of 30 samples | within 20 mV | -11.6 to +13.6 mV |
+| gwalt_refn | 19922 um2 | sigma of vrefn, 30 samples | at most 10 mV | 5.80 mV |
+| gwalt_ldo | 16318 um2 | loop phase margin with the core and the decap | at least 50 deg | 84.8 deg (ff) |
+| gwalt_opamp | 1822 um2 | input offset, mean +- 3 sigma of 30 samples | within 6.4 mV | -4.07 to +5.62 mV |
+| gwalt_trimbuf | 46.4 um2 | output from its rail, tap tree loaded | at most 50 mV | 0.037 mV (ff) |
+| gwalt_sumbias | 360.4 um2 | sink against its 1 uA | at most 5% | 2.08% (ff) |
+
+The buffers' 6.4 mV is their share of the rail-error budget
+(doc/design_notes.rst, section 2.9).
 
 The law was fitted by `make fit` on the extracted core and the schematic
 references (27 C, 1.8 V, typical passives): Ntau = 0.469, Ptau = 1.103,
 V0 = 1.35 V and K = 0.111, with K VBG = Ntau Vthn0_tt + Ptau |Vthp0|_tt - V0.
 The spread bench gives the bandwidth at the five process corners at 27 C and
 1.8 V, with the rail made by the compensation and with vset held at its tt
-value (same run).
+value (same run as the first table).
 
 | Process | Compensated bandwidth | Rail | Rail minus the law | Bandwidth, vset held |
 |---|---|---|---|---|
-| tt | 416.4 MHz | 1.3503 V | +0.33 mV | 416.4 MHz |
-| ss | 414.7 MHz | 1.4601 V | -0.32 mV | 329.5 MHz |
-| ff | 410.8 MHz | 1.2384 V | +0.98 mV | 483.8 MHz |
-| sf | 419.3 MHz | 1.4647 V | -0.61 mV | 324.0 MHz |
-| fs | 414.8 MHz | 1.2437 V | +1.29 mV | 482.6 MHz |
+| tt | 415.6 MHz | 1.3503 V | +0.33 mV | 415.6 MHz |
+| ss | 413.6 MHz | 1.4597 V | -0.30 mV | 329.0 MHz |
+| ff | 410.4 MHz | 1.2388 V | +0.95 mV | 482.9 MHz |
+| sf | 418.8 MHz | 1.4651 V | -0.77 mV | 323.5 MHz |
+| fs | 413.9 MHz | 1.2432 V | +1.44 mV | 481.7 MHz |
 
 The compensation brings the ratio of the largest to the smallest bandwidth
-from 1.493 to 1.021.
+from 1.492 to 1.021.
 
 Under mismatch the trim bench runs the tester's sequence with gwalt_ctrl in
 co-simulation. It gives, over its 30 samples at tt, the bandwidth after trim
@@ -92,16 +110,19 @@ and with vset held at half of V0, and the sigma of each reading (same run).
 
 | Figure | Range | Mean | Sigma |
 |---|---|---|---|
-| Bandwidth after trim | 403.4 to 426.5 MHz | 415.8 MHz | 5.81 MHz (1.40%) |
-| Bandwidth, vset held | 405.9 to 428.8 MHz | 416.5 MHz | 5.76 MHz (1.38%) |
-| vrefn | 864.4 to 888.8 mV | 875.9 mV | 6.27 mV |
-| avdd - vrefp | 957.5 to 982.5 mV | 973.1 mV | 5.83 mV |
+| Bandwidth after trim | 406.3 to 430.9 MHz | 418.0 MHz | 6.67 MHz (1.59%) |
+| Bandwidth, vset held | 403.6 to 425.7 MHz | 414.6 MHz | 5.18 MHz (1.25%) |
+| vrefn | 865.4 to 886.1 mV | 876.0 mV | 5.69 mV |
+| avdd - vrefp | 959.2 to 986.6 mV | 975.2 mV | 6.17 mV |
 
-The AVDD-to-rail transfer is -3.1 to -4.9 dB and the AVDD-to-(OUT - REF)
-transfer -36.6 to -42.1 dB at 1 MHz and -14.3 to -15.8 dB at 50 MHz over the
-five corners (`make supply`, before the last resize of gwalt_refp,
-doc/design_notes.rst, section 2.6). doc/datasheet.rst gives the figures by
-corner and the main curves.
+The trim-step bench loads codes 2, 6, 19 and 23 through the co-simulated
+register and misses rail(16) + (code - 16) LSB by at most 0.15 LSB. After a
+20 mV step on the supply each reference rings for at most one cycle beyond
+2 mV (`make refstep`, every corner, and the 30 samples of refstart). The
+AVDD-to-rail transfer is -3.2 to -5.1 dB and the AVDD-to-(OUT - REF)
+transfer -36.8 to -42.3 dB at 1 MHz and -14.5 to -16.0 dB at 50 MHz over the
+five corners (`make supply`). doc/datasheet.rst gives the figures by corner
+and the main curves, and doc/design_notes.rst the recorded runs.
 
 ## 2 Use
 
@@ -111,13 +132,16 @@ under $PDK_ROOT:
     bash .ci/run
     make sim
 
-`.ci/run` installs what the project uses and runs `make test`, which runs
-pytest, draws the core (`make layout`), compiles gwalt_ctrl for
+`.ci/run` installs what the project uses, runs `make test` and prints its own
+elapsed time. `make test` runs pytest, draws the six drawn cells
+(`make layout`, or one cell with `make layout-CELL`), compiles gwalt_ctrl for
 co-simulation (`make rtl`), runs `signoff run` on each configuration in
 signoff/, and prints signoff/pending. `make plots` redraws the datasheet's
 curves in doc/img/ from the last `signoff run` and a model record, and
 `make model-eye`, `make model-code` and `make model-spread` make the records
-that are too long for CI. `make sim` runs the whole channel at tt and prints its
+that are too long for CI. `make supply`, `make refstep` and `make ref-drift`
+record the supply transfer, each reference's damping after a supply step and
+the references' drift over temperature. `make sim` runs the whole channel at tt and prints its
 figures.
 
 The project needs `signoff`, the sign-off command installed on this machine
@@ -135,9 +159,9 @@ The table below lists where each part lives.
 | tb/ | the self-checking testbench of gwalt_ctrl and its reset test |
 | flow/ | the ORFS configuration and constraints of gwalt_ctrl |
 | model/ | the Verilog-A model of the TIA |
-| benches/ | ngspice decks of the whole channel in its harness, the register's operating-point view, block benches in benches/blocks/ |
-| gwalt/ | the trim procedure, the eye measurement, the law and model fits, the network solver, the command benches and the datasheet curves |
-| layout/ | the Magic script that draws gwalt_core, and the plot of its layout |
+| benches/ | ngspice decks of the whole channel in its harness, the register's operating-point view, block benches in benches/blocks/, and the benches of each drawn cell alone in benches/cells/ |
+| gwalt/ | the trim procedure, the eye, ringing and trim-step measurements, the law and model fits, the network solver, the command benches and the datasheet curves |
+| layout/ | one Magic script a drawn cell on the shared procedures of draw.tcl, and the plot of a layout |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest, with test inputs in tests/cases/ |
 | doc/ | the datasheet, design notes, the design review table and the curves in doc/img/ |
