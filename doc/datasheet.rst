@@ -738,9 +738,8 @@ the present design unless stated (model).
    * - Bandwidth against code, ``make model-code``
      - 343.5 MHz at code 0 to 489.9 MHz at code 31, 4.72 MHz a code
    * - Bandwidth over 200 mismatch samples at code 16, ``make model-spread``
-     - 411.4 +- 10.2 MHz (2.49%) from the model against 414.8 +- 9.66 MHz
-       (2.33%) from the transistors, worst sample error 1.32%, before the
-       last resize of gwalt_refp
+     - 411.8 +- 9.11 MHz (2.21%) from the model against 414.8 +- 8.55 MHz
+       (2.06%) from the transistors, worst sample error 1.29%
 
 
 7.3 Views delivered

@@ -462,6 +462,9 @@ decks keep the default solver). refstart keeps only the stages that load a
 reference node (the summer's bias mirror, the four amplifiers it biases and
 gwalt_ldo's bias gates) and leaves out the summing network and the
 regulator's loop, which load neither reference. A sample now takes 20 s.
+The channel bench's largest time step went from 10 to 20 ps, which moved
+OUT - REF by at most 0.06 mV on a 120 mV swing over the first 100 ns at tt
+and took a third off its run.
 
 2 Recorded runs
 ===============
