@@ -192,14 +192,14 @@ corner at code 16.
      - 105.1
      - 86.5
      - 101.9
-     - 97.1
+     - 97.0
    * - Overshoot, on and off edge (%)
      -
      - 13.1, 6.0
-     - 7.2, 2.6
+     - 7.2, 2.7
      - 16.1, 11.0
-     - 10.9, 7.1
-     - 17.9, 5.9
+     - 10.9, 7.0
+     - 17.9, 6.0
    * - Input-referred noise to 500 MHz, from .noise (uA rms)
      - at most 0.5
      - 0.124

@@ -464,7 +464,9 @@ gwalt_ldo's bias gates) and leaves out the summing network and the
 regulator's loop, which load neither reference. A sample now takes 20 s.
 The channel bench's largest time step went from 10 to 20 ps, which moved
 OUT - REF by at most 0.06 mV on a 120 mV swing over the first 100 ns at tt
-and took a third off its run.
+and took a third off its run. On a clean clone, ``bash .ci/run`` now takes
+1262 s on 8 cores, of which the specification's benches take 732 s and the
+planted faults 460 s.
 
 2 Recorded runs
 ===============
@@ -803,16 +805,16 @@ sum_pm is met at every corner, least 85.3 deg at ff (summing amplifier).
 The channel bench prints the worst overshoot of each edge of OUT - REF as
 percent of the swing between the settled levels. The rising edge is the
 photocurrent turning off. The table gives the figures at the five corners
-(run ``signoff run``, extracted core).
+(run ``signoff run``, every drawn cell extracted).
 
 ======== ========== ============ ============= ========
 Corner   Swing (mV) Rising (%)   Falling (%)   Eye (mV)
 ======== ========== ============ ============= ========
-tt       100.6      13.1         5.9           99.5
-ss       112.2      7.2          2.6           105.2
+tt       100.5      13.1         6.0           99.5
+ss       112.2      7.2          2.7           105.1
 ff       89.5       16.1         11.0          86.5
 sf       102.5      10.9         7.0           101.9
-fs       98.5       17.9         5.8           97.1
+fs       98.5       17.9         6.0           97.0
 ======== ========== ============ ============= ========
 
 Single pulses of photocurrent with 100 ps edges show that the asymmetry is
