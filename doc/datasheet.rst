@@ -805,7 +805,7 @@ schematics.
      - 1822
      - input offset, mean +- 3 sigma of 30 samples (mV)
      - within 6.4
-     - -4.07 to +5.62
+     - -3.98 to +5.16
    * - gwalt_trimbuf
      - 46.4
      - output from its rail with the tap tree's gates (mV)

@@ -673,8 +673,8 @@ gwalt_ldo      16318     input pair, fold sinks and cascode      loop phase marg
                          mirror ABBA with dummies; pass device   the decap, 84.8 (ff) to 86.7 deg
                          as one 40-finger block at the rail's    (sf), limit 50
                          edge; decap MIMs over the amplifier
-gwalt_opamp    1822      input pair and mirror ABBA with         input offset as a follower, -4.07
-                         dummies, the MIM over the rows          to +5.62 mV at 3 sigma over 30
+gwalt_opamp    1822      input pair and mirror ABBA with         input offset as a follower, -3.98
+                         dummies, the MIM over the rows          to +5.16 mV at 3 sigma over 30
                                                                  samples at tt (limit +-6.4)
 gwalt_trimbuf  46.4      one row, nMOS in a tap ring on dvss,    worst level from its rail with the
                          pMOS in an n-well on dvdd               tap tree's gates, 0.037 mV (ff),

@@ -4,6 +4,8 @@ GWALT opamp: input offset of the drawn amplifier as the vrefn buffer
 * ============================================================================
 .include circuits/gwalt_opamp.spice
 .include circuits/gwalt_sumbias.spice
+.include circuits/gwalt_refn.spice
+.nodeset v(xrefn.pg)=1.18 v(xrefn.ng)=0.48 v(vrefn)=0.89
 
 * ----------------------------------------------------------------------------
 * supply, reference and bias
@@ -15,12 +17,11 @@ rsupply supply avdd 2
 vreference reference 0 0.88
 xrsource reference inp 0 sky130_fd_pr__res_high_po w=1 l=30.5   $ 10 kohm
 
-* The summer's bias mirror takes 1 uA from a kit mirror, as gwalt_refn's sink
-* gives it. Its first sink biases the buffer, and the other three return to
-* avdd because their amplifiers are not in this deck.
-ireference avdd diode 1u
-xmdiode diode     diode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmsink  ibias_sum diode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The summer's bias mirror takes its 1 uA from gwalt_refn's sink. Its first
+* sink biases the buffer, and the other three return to avdd because their
+* amplifiers are not in this deck.
+xrefn avdd 0 vrefn ibias_sum ibias_ldo gwalt_refn
+xpb ibias_ldo ibias_ldo avdd avdd sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xbias avdd 0 ibias_sum sink avdd avdd avdd gwalt_sumbias
 vbias bias sink 0
 

@@ -33,11 +33,16 @@ xtrim2 dvdd 0 trim2 code2 gwalt_trimbuf
 xtrim1 dvdd 0 trim1 code1 gwalt_trimbuf
 xtrim0 dvdd 0 trim0 code0 gwalt_trimbuf
 
-* buffered references and the summing amplifier's output at their levels
-vrefn_buf refn_buf 0 0.88
-vrefp_buf refp_buf 0 {vdd-0.97}
-vvbg_buf  vbg_buf  0 1.2
-vsum_out  sum_out  0 0.7
+* buffered references and the summing amplifier's output at their levels,
+* each through about 1.3 kohm of kit poly for the amplifier's output
+vrefn_level refn_level 0 0.88
+vrefp_level refp_level 0 {vdd-0.97}
+vvbg_level  vbg_level  0 1.2
+vsum_level  sum_level  0 0.7
+xrrefn refn_level refn_buf 0 sky130_fd_pr__res_high_po w=1 l=3
+xrrefp refp_level refp_buf 0 sky130_fd_pr__res_high_po w=1 l=3
+xrvbg  vbg_level  vbg_buf  0 sky130_fd_pr__res_high_po w=1 l=3
+xrsum  sum_level  sum_out  0 sky130_fd_pr__res_high_po w=1 l=3
 xnet avdd 0 refn_buf refp_buf vbg_buf sum_inp sum_inn sum_out
 + code4 code3 code2 code1 code0 vset mon_refn mon_refp gwalt_sumnet
 

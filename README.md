@@ -79,7 +79,7 @@ on the cell alone, from a short bench of the extracted cell (same runs).
 | gwalt_core | 7981 um2 | OUT-REF offset, mean +- 3 sigma of 30 samples | within 20 mV | -11.6 to +13.6 mV |
 | gwalt_refn | 19922 um2 | sigma of vrefn, 30 samples | at most 10 mV | 5.80 mV |
 | gwalt_ldo | 16318 um2 | loop phase margin with the core and the decap | at least 50 deg | 84.8 deg (ff) |
-| gwalt_opamp | 1822 um2 | input offset, mean +- 3 sigma of 30 samples | within 6.4 mV | -4.07 to +5.62 mV |
+| gwalt_opamp | 1822 um2 | input offset, mean +- 3 sigma of 30 samples | within 6.4 mV | -3.98 to +5.16 mV |
 | gwalt_trimbuf | 46.4 um2 | output from its rail, tap tree loaded | at most 50 mV | 0.037 mV (ff) |
 | gwalt_sumbias | 360.4 um2 | sink against its 1 uA | at most 5% | 2.08% (ff) |
 
