@@ -1,4 +1,4 @@
-GWALT refstart: both references from a 10 us supply ramp, loaded as in the channel
+GWALT refstart: both references from a 10 us supply ramp, with the stages that load them
 * ============================================================================
 * refstart.sp   reference start-up under mismatch
 * ============================================================================

@@ -33,6 +33,14 @@ REGISTER_COSIM = "circuits/gwalt_ctrl.spice"
 REGISTER_COMPILED = "build/rtl/gwalt_ctrl_cosim.vvp"
 
 
+def bench_inputs():
+    """Header text, netlist, run folder and process that signoff hands a command bench."""
+    with open(os.environ["SIGNOFF_HEADER"]) as handle:
+        header = handle.read()
+    return (header, os.environ["SIGNOFF_NETLIST"], os.environ["SIGNOFF_DIR"],
+            os.environ.get("SIGNOFF_PROCESS", "tt"))
+
+
 def held_top(vset):
     """gwalt_top with the summer's output cut and vset held through its own RC.
 

@@ -509,11 +509,7 @@ def model_bandwidth(header, folder, model, osdi, code=CODE_CENTRE, name="model")
 
 def main():
     try:
-        with open(os.environ["SIGNOFF_HEADER"]) as handle:
-            header = handle.read()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-        process = os.environ.get("SIGNOFF_PROCESS", "tt")
+        header, netlist, folder, process = channel_deck.bench_inputs()
         mismatch = gate.mismatch_run(header)
 
         transistor = run_clean(channel_deck.deck(header, netlist, channel_deck.BANDWIDTH,

@@ -80,11 +80,7 @@ def second_supply(supply):
 
 def main():
     try:
-        with open(os.environ["SIGNOFF_HEADER"]) as handle:
-            header = handle.read()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-        process = os.environ.get("SIGNOFF_PROCESS", "tt")
+        header, netlist, folder, process = channel_deck.bench_inputs()
         supply = float(os.environ["SIGNOFF_VDD"])
         law = lawmodule.load()
         mismatch = gate.mismatch_run(header)

@@ -165,11 +165,7 @@ def rail_readout(plan):
 
 def main():
     try:
-        with open(os.environ["SIGNOFF_HEADER"]) as handle:
-            header = handle.read()
-        netlist = os.environ["SIGNOFF_NETLIST"]
-        folder = os.environ["SIGNOFF_DIR"]
-        process = os.environ.get("SIGNOFF_PROCESS", "tt")
+        header, netlist, folder, process = channel_deck.bench_inputs()
         dvdd = float(os.environ["SIGNOFF_DVDD"])
         law = lawmodule.load()
         plan = schedule()

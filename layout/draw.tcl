@@ -61,6 +61,42 @@ proc place {name x y} {
 }
 
 # ----------------------------------------------------------------------------
+# Spines
+# ----------------------------------------------------------------------------
+# A script keeps each vertical metal1 spine's x extent in spine(KEY) and the
+# span of y that its taps reach in reach(KEY), and draws the spines last.
+
+array set spine {}
+array set reach {}
+
+proc touch {key y} {
+    global reach
+    if {![info exists reach($key)]} {
+        set reach($key) [list $y $y]
+    } else {
+        lassign $reach($key) low high
+        set reach($key) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
+    }
+}
+
+proc draw_spines {} {
+    global spine reach
+    foreach key [array names reach] {
+        lassign $reach($key) low high
+        lassign $spine($key) x1 x2
+        rect metal1 $x1 [expr {$low - 0.3}] $x2 [expr {$high + 0.3}]
+    }
+}
+
+# A spine run down to the guard ring's bottom edge at ring_y
+proc tie_to_ring {key ring_y} {
+    global spine reach
+    lassign $spine($key) x1 x2
+    lassign $reach($key) low high
+    rect metal1 $x1 $ring_y $x2 $low
+}
+
+# ----------------------------------------------------------------------------
 # Guard ring and output
 # ----------------------------------------------------------------------------
 

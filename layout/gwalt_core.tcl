@@ -147,22 +147,12 @@ foreach net $spine_names wide $spine_width {
 set spine_out [expr {$x - 0.5}]
 array set reach {}
 
-proc touch {side net y} {
-    global reach
-    if {![info exists reach($side,$net)]} {
-        set reach($side,$net) [list $y $y]
-    } else {
-        lassign $reach($side,$net) low high
-        set reach($side,$net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-    }
-}
-
 proc via_on_spine {side net y1 y2} {
     global spine
     lassign $spine($side,$net) x1 x2
     rect via1 [expr {$x1 + 0.05}] $y1 [expr {$x2 - 0.05}] $y2
-    touch $side $net $y1
-    touch $side $net $y2
+    touch $side,$net $y1
+    touch $side,$net $y2
 }
 
 # a metal2 stub from a resistor head at x to a spine, across the spine
@@ -353,7 +343,7 @@ foreach copy {a b} sign {-1 1} {
     set tab_y [expr {$array_bottom - 1.5}]
     rect metal4 [expr {$ox + 0.95}] [expr {$tab_y - 0.3}] [expr {$ox + 2.55}] [expr {$lower - $mim_halfy + 1.0}]
     stack $ox $tab_y 1 4
-    touch $copy out $tab_y
+    touch $copy,out $tab_y
 }
 
 # ----------------------------------------------------------------------------
@@ -394,7 +384,7 @@ place cdark $dark_x $dark_y
 lassign $spine(b,in) s1 s2
 set dark_feed [expr {$rf_y - $rf_head - 2.0}]
 stack [expr {$s1 + 0.25}] $dark_feed 1 4
-touch b in $dark_feed
+touch b,in $dark_feed
 rect metal4 [expr {$s1 + 1.0}] [expr {$dark_feed - 0.5}] [expr {$dark_x - 1.0}] [expr {$dark_feed + 0.5}]
 rect metal4 [expr {$dark_x - 2.0}] [expr {$dark_feed - 0.5}] [expr {$dark_x}] $dark_y
 
@@ -402,12 +392,7 @@ rect metal4 [expr {$dark_x - 2.0}] [expr {$dark_feed - 0.5}] [expr {$dark_x}] $d
 # Spines
 # ----------------------------------------------------------------------------
 
-foreach key [array names reach] {
-    lassign [split $key ,] side net
-    lassign $reach($key) low high
-    lassign $spine($side,$net) x1 x2
-    rect metal1 $x1 [expr {$low - 0.3}] $x2 [expr {$high + 0.3}]
-}
+draw_spines
 
 # ----------------------------------------------------------------------------
 # Guard ring
@@ -416,11 +401,8 @@ foreach key [array names reach] {
 # and by the bottom plates of the replica's capacitors.
 
 lassign [guard_ring 1.5] gx1 gy1 gx2 gy2
-foreach side {a b} {
-    lassign $spine($side,avss) x1 x2
-    lassign $reach($side,avss) low high
-    rect metal1 $x1 $gy1 $x2 $low
-}
+tie_to_ring a,avss $gy1
+tie_to_ring b,avss $gy1
 foreach name {cref cdark} x [list $cref_x $dark_x] y [list $cref_y $dark_y] half [list $cref_halfy $dark_halfy] {
     rect metal3 [expr {$x - 1.0}] $gy1 [expr {$x + 1.0}] [expr {$y - $half + 0.1}]
     stack [expr {$x - 0.5}] $gy1 1 3

@@ -116,16 +116,6 @@ set miller_plate_y 27.4
 
 array set reach {}
 
-proc touch {net y} {
-    global reach
-    if {![info exists reach($net)]} {
-        set reach($net) [list $y $y]
-    } else {
-        lassign $reach($net) low high
-        set reach($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-    }
-}
-
 proc via_on_spine {net y1 y2} {
     global spine
     lassign $spine($net) x1 x2
@@ -579,11 +569,7 @@ rect metal3 [expr {$zero_x - 0.3}] [expr {$zero_y - 0.3}] [expr {$zero_x + 1.0}]
 # Spines
 # ----------------------------------------------------------------------------
 
-foreach key [array names reach] {
-    lassign $reach($key) low high
-    lassign $spine($key) x1 x2
-    rect metal1 $x1 [expr {$low - 0.3}] $x2 [expr {$high + 0.3}]
-}
+draw_spines
 
 # ----------------------------------------------------------------------------
 # Guard ring
@@ -592,9 +578,7 @@ foreach key [array names reach] {
 # sheet along the top and left edges.
 
 lassign [guard_ring 1.5] gx1 gy1 gx2 gy2
-lassign $spine(avss) x1 x2
-lassign $reach(avss) low high
-rect metal1 $x1 $gy1 $x2 $low
+tie_to_ring avss $gy1
 set sheet_top [expr {$grid_y + $grid_height}]
 foreach column {0 1 2} {
     set x [expr {$grid_x + $column * $mim_pitch_x + 14.0}]

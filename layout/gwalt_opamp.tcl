@@ -136,16 +136,6 @@ foreach {side list} $spines {
 }
 array set reach {}
 
-proc touch {net y} {
-    global reach
-    if {![info exists reach($net)]} {
-        set reach($net) [list $y $y]
-    } else {
-        lassign $reach($net) low high
-        set reach($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-    }
-}
-
 proc run {net y1 y2 points} {
     global spine
     lassign $spine($net) s1 s2
@@ -317,20 +307,14 @@ rect metal3 [expr {$cc_half - 1.0}] [expr {$cc_y - 0.3}] [expr {$out_x + 1.7}] [
 # Spine metal
 # ----------------------------------------------------------------------------
 
-foreach net [array names reach] {
-    lassign $reach($net) low high
-    lassign $spine($net) x1 x2
-    rect metal1 $x1 [expr {$low - 0.3}] $x2 [expr {$high + 0.3}]
-}
+draw_spines
 
 # ----------------------------------------------------------------------------
 # Guard ring
 # ----------------------------------------------------------------------------
 
 lassign [guard_ring 1.5] gx1 gy1 gx2 gy2
-lassign $spine(avss) x1 x2
-lassign $reach(avss) low high
-rect metal1 $x1 $gy1 $x2 $low
+tie_to_ring avss $gy1
 
 # ----------------------------------------------------------------------------
 # Ports

@@ -344,20 +344,14 @@ foreach track $tracks {
     }
 }
 
-foreach net $nets {
-    lassign $spine($net) x1 x2
-    lassign $reach($net) low high
-    rect metal1 $x1 [expr {$low - 0.3}] $x2 [expr {$high + 0.3}]
-}
+draw_spines
 
 # ----------------------------------------------------------------------------
 # Guard ring
 # ----------------------------------------------------------------------------
 
 lassign [guard_ring 1.5] gx1 gy1 gx2 gy2
-lassign $spine(avss) x1 x2
-lassign $reach(avss) low high
-rect metal1 $x1 $gy1 $x2 $low
+tie_to_ring avss $gy1
 
 # ----------------------------------------------------------------------------
 # Ports
