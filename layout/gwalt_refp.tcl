@@ -48,10 +48,11 @@ foreach pair {1 2 3 4} {
     set unit_pieces(i$pair) [list unit 4 [alternating avss cb$pair 4] ng 0]
 }
 
-# Every row is point-symmetric in its piece widths and every group sums to
-# the array's centre. xmn1, xmn2 and each xmj have an odd number of
-# strings, so one string of each sits in the middle column and its other
-# two (or eight) balance it from the rows on the far side.
+# Rows from the bottom. Each row is mirror-symmetric in its piece widths,
+# and the pieces of every group average to the array's centre. xmn1, xmn2
+# and each xmj have an odd number of strings, so one string of each sits in
+# the middle column and two more are placed to balance it. The other pieces
+# come in pairs about the centre.
 set unit_map {
     {i4 i3 i4 k  d  d  i3 i2 i1}
     {i4 i3 i2 d  j4 k  j1 i1 i4}
