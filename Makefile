@@ -45,19 +45,19 @@ fit: headers layout
 	$(PYTHON) -m gwalt.fit
 
 prbs:
-	$(PYTHON) -m gwalt.prbs --deck benches/channel.sp
+	$(PYTHON) -m benches.prbs --deck benches/channel.sp
 
 tia-temp: headers
-	$(PYTHON) -m gwalt.blocks benches/blocks/tia_ac.sp --process tt ss ff sf fs
+	$(PYTHON) -m benches.block_runner benches/blocks/tia_ac.sp --process tt ss ff sf fs
 
 ref-drift: headers
-	$(PYTHON) -m gwalt.blocks benches/blocks/ref_drift.sp --process tt ss ff sf fs
+	$(PYTHON) -m benches.block_runner benches/blocks/ref_drift.sp --process tt ss ff sf fs
 
 .PHONY: crossings-blocks
 crossings-blocks: headers
-	$(PYTHON) -m gwalt.blocks benches/blocks/ref_drift.sp --crossings
-	$(PYTHON) -m gwalt.blocks benches/blocks/summer_op.sp --crossings
-	$(PYTHON) -m gwalt.blocks benches/blocks/tia_ac.sp --crossings
+	$(PYTHON) -m benches.block_runner benches/blocks/ref_drift.sp --crossings
+	$(PYTHON) -m benches.block_runner benches/blocks/summer_op.sp --crossings
+	$(PYTHON) -m benches.block_runner benches/blocks/tia_ac.sp --crossings
 
 # ----------------------------------------------------------------------------
 # Trim register for co-simulation
@@ -94,16 +94,16 @@ model-fit: layout rtl
 	signoff sim signoff/gwalt.toml model --corner tt --out build/model/fit
 
 model-eye: model-fit
-	$(PYTHON) -m gwalt.modelrecord eye $(MODEL_FIT) --out build/model/eye_prbs15.txt
+	$(PYTHON) -m benches.modelrecord eye $(MODEL_FIT) --out build/model/eye_prbs15.txt
 
 model-code: model-fit
-	$(PYTHON) -m gwalt.modelrecord code $(MODEL_FIT) --out build/model/bw_code.txt
+	$(PYTHON) -m benches.modelrecord code $(MODEL_FIT) --out build/model/bw_code.txt
 
 JOBS ?= 2
 
 model-spread: layout rtl
 	signoff sim signoff/gwalt.toml model --corner tt --samples 200 -j $(JOBS) --out build/model/mismatch
-	$(PYTHON) -m gwalt.modelrecord spread build/model/mismatch/spec/model --samples 200 \
+	$(PYTHON) -m benches.modelrecord spread build/model/mismatch/spec/model --samples 200 \
 	    --out build/model/bw_spread.txt
 
 # ----------------------------------------------------------------------------
@@ -112,7 +112,7 @@ model-spread: layout rtl
 
 .PHONY: plots
 plots: model-code layout-png
-	$(PYTHON) -m gwalt.plots --run build/signoff/gwalt --code-record build/model/bw_code.txt \
+	$(PYTHON) -m benches.plots --run build/signoff/gwalt --code-record build/model/bw_code.txt \
 	    --out doc/img
 
 # ----------------------------------------------------------------------------

@@ -204,7 +204,7 @@ largest share after the sensing devices and xmn2 (table 2.3).
 1.19 The block runner read an echo as an error
 ----------------------------------------------
 
-benches/blocks/ref_op.sp echoed "error at 60 us", and gwalt.blocks fails a run
+benches/blocks/ref_op.sp echoed "error at 60 us", and benches.block_runner fails a run
 whose output holds the word error. The line now reads "deviation at 60 us".
 
 1.20 Rz could not be drawn at 0.3 um
@@ -716,7 +716,7 @@ The start-up waveform at tt shows vrefn ringing for about three cycles near
 1 MHz after its kick, a large-signal event. benches/refstep.sp shows each
 reference's own loop in small signal: after the started operating point, a
 20 mV step with a 1 ns edge on the supply ahead of the 2 ohm. The ringing
-measurement (gwalt/ringing.py) cuts each reading's deviation from its
+measurement (benches/ringing.py) cuts each reading's deviation from its
 settled value into lobes at its crossings of that value and counts the
 lobes beyond 2 mV, 10% of the step, two to a cycle. The table gives the peak
 excursion and the cycles (run ``make refstep``, every drawn cell

@@ -1,3 +1,3 @@
 # ============================================================================
-# __init__.py   GWALT measurement and trim package
+# __init__.py   GWALT trim procedure, law and design generators
 # ============================================================================

@@ -5,7 +5,7 @@ import math
 
 import pytest
 
-from gwalt import blocks, crossings
+from benches import block_runner, crossings
 
 KIT_FILES = (
     "continuous/parameters_fet_{process}.spice",
@@ -202,13 +202,13 @@ def headers(tmp_path, monkeypatch):
     folder.mkdir(parents=True)
     for crossing in crossings.CROSSINGS:
         (folder / ("%s_res%s.spice" % (crossing.process, crossing.passives))).write_text("* h\n")
-    monkeypatch.setattr(blocks.spice, "ROOT", str(tmp_path))
+    monkeypatch.setattr(block_runner.spice, "ROOT", str(tmp_path))
     return folder
 
 
 def test_block_bench_takes_the_crossing(headers):
     crossing = crossings.Crossing("ff_hot", "ff", 1.7, 70, "high")
-    text, notes = blocks.crossing_deck(BLOCK, crossing)
+    text, notes = block_runner.crossing_deck(BLOCK, crossing)
     assert ".include %s" % (headers / "ff_reshigh.spice") in text
     assert ".temp 70" in text and ".temp 27" not in text
     assert ".param supply=1.7" in text and "supply=1.8" not in text
@@ -218,23 +218,23 @@ def test_block_bench_takes_the_crossing(headers):
 def test_block_bench_keeps_its_own_sweep_and_supply(headers):
     text = BLOCK.replace(".param supply=1.8\n", "").replace(".temp 27\n", "")
     text += "foreach t 0 27 70\n  option temp=$t\nend\n"
-    deck, notes = blocks.crossing_deck(text, crossings.CROSSINGS[0])
+    deck, notes = block_runner.crossing_deck(text, crossings.CROSSINGS[0])
     assert "foreach t 0 27 70" in deck
     assert notes == ["the bench sweeps temperature itself", "the bench holds its own supply"]
 
 
 def test_block_bench_without_a_temperature_is_refused(headers):
     with pytest.raises(ValueError):
-        blocks.crossing_deck(BLOCK.replace(".temp 27\n", ""), crossings.CROSSINGS[0])
+        block_runner.crossing_deck(BLOCK.replace(".temp 27\n", ""), crossings.CROSSINGS[0])
 
 
 def test_block_bench_without_its_header_line_is_refused(headers):
     with pytest.raises(ValueError):
-        blocks.crossing_deck(BLOCK.replace("tt.spice", "other.spice"), crossings.CROSSINGS[0])
+        block_runner.crossing_deck(BLOCK.replace("tt.spice", "other.spice"), crossings.CROSSINGS[0])
 
 
 def test_block_bench_without_crossing_headers_is_refused(headers):
     for path in headers.iterdir():
         path.unlink()
     with pytest.raises(ValueError):
-        blocks.crossing_deck(BLOCK, crossings.CROSSINGS[0])
+        block_runner.crossing_deck(BLOCK, crossings.CROSSINGS[0])

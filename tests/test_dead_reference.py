@@ -7,7 +7,8 @@ import subprocess
 
 import pytest
 
-from gwalt import corners, gate, spice
+from benches import gate
+from gwalt import corners, spice
 
 PATCH = os.path.join(spice.ROOT, "tests", "cases", "dead_refn.patch")
 LEAVES = ("gwalt_refn", "gwalt_refp", "gwalt_opamp", "gwalt_sumbias", "gwalt_sumnet",

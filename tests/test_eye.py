@@ -6,7 +6,7 @@ import math
 import numpy
 import pytest
 
-from gwalt import eye, gate, prbs
+from benches import eye, gate, prbs
 
 PERIOD = prbs.BIT_PERIOD
 START = 5e-9

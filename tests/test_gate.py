@@ -4,7 +4,8 @@
 import numpy
 import pytest
 
-from gwalt import gate, law, prbs
+from benches import gate, prbs
+from gwalt import law
 
 TT = gate.centres()["tt"]
 

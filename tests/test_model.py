@@ -10,8 +10,8 @@ import subprocess
 import numpy
 import pytest
 
-from gwalt import channel_deck, modelbench, modelrecord
-from gwalt.modelbench import ModelError
+from benches import channel_deck, model as modelbench, modelrecord
+from benches.model import ModelError
 
 FREQ = modelbench.grid(1e6, 10e9, 20)
 KNOWN = {"a0": 40.0, "fp1": 6e6, "fp2": 1.2e9, "fp3": 4e9}

@@ -3,7 +3,7 @@
 # ============================================================================
 import pytest
 
-from gwalt import plots
+from benches import plots
 
 
 def test_record_reads_columns_by_name(tmp_path):

@@ -5,7 +5,8 @@ import os
 
 import pytest
 
-from gwalt import prbs, spice
+from benches import prbs
+from gwalt import spice
 
 
 def test_prbs7_period_and_balance():

@@ -5,8 +5,8 @@ import math
 
 import pytest
 
-from gwalt import ringing
-from gwalt.ringing import RingError, ring
+from benches import ringing
+from benches.ringing import RingError, ring
 
 STEP = 2e-6
 FINAL = 0.9

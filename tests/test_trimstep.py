@@ -6,8 +6,9 @@ import re
 
 import pytest
 
-from gwalt import spice, trimstep
-from gwalt.trimstep import StepError, schedule, step_errors, harness_with_tester, worst_error
+from benches import trimstep
+from gwalt import spice
+from benches.trimstep import StepError, schedule, step_errors, harness_with_tester, worst_error
 
 LSB = 0.006
 RESET = 1.35

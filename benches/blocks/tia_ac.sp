@@ -1,7 +1,7 @@
 * ============================================================================
 * tia_ac.sp   TIA core transimpedance at 0, 27 and 70 C, rail held at V0
 * ============================================================================
-* Run by `make tia-temp`: gwalt.blocks puts the process header in place of
+* Run by `make tia-temp`: benches.block_runner puts the process header in place of
 * the tt one below. The rail is held at V0 = 1.35 V through 2 ohm so that
 * only the TIA's own temperature drift shows; in the channel the rail also
 * follows the references' drift.

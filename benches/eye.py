@@ -17,7 +17,7 @@ import sys
 
 import numpy
 
-from gwalt import prbs
+from benches import prbs
 
 
 class EyeError(ValueError):

@@ -1,5 +1,5 @@
 # ============================================================================
-# modelbench.py   Verilog-A TIA model, fitted and held to the transistors
+# model.py   Verilog-A TIA model, fitted and held to the transistors
 # ============================================================================
 """Fit model/gwalt_tia.va to the drawn core and compare its bandwidth.
 
@@ -19,7 +19,8 @@ import sys
 
 import numpy
 
-from gwalt import channel_deck, gate, law as lawmodule, spice
+from benches import channel_deck, gate
+from gwalt import law as lawmodule, spice
 
 MODEL_SOURCE = "model/gwalt_tia.va"
 MODULE = "gwalt_tia"

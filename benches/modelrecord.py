@@ -18,7 +18,8 @@ import sys
 
 import numpy
 
-from gwalt import eye, modelbench, prbs, spice
+from benches import eye, model as modelbench, prbs
+from gwalt import spice
 
 OUTPUT = "build/model"
 NEEDED = ("a0", "fp1", "fp2", "fp3", "rf", "cin", "vq", "rail16", "lsb")

@@ -17,7 +17,8 @@ import os
 import re
 import sys
 
-from gwalt import channel_deck, corners, gate, spice
+from benches import channel_deck, gate
+from gwalt import corners, spice
 
 Crossing = collections.namedtuple("Crossing", "name process vdd temp passives")
 

@@ -1,5 +1,5 @@
 # ============================================================================
-# logicbench.py   gwalt_ctrl testbench and reset test in Icarus
+# logic.py   gwalt_ctrl testbench and reset test in Icarus
 # ============================================================================
 """Run both Icarus testbenches of gwalt_ctrl and print their counts.
 

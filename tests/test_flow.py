@@ -5,9 +5,9 @@ import os
 
 import pytest
 
-from gwalt import flowbench
+from benches import flow
 
-CASES = os.path.join(flowbench.ROOT, "tests", "cases")
+CASES = os.path.join(flow.ROOT, "tests", "cases")
 
 
 def case(name):
@@ -28,46 +28,46 @@ FINAL_ANTENNA = "[INFO ANT-0002] Found 0 net violations.\n[INFO ANT-0001] Found 
 # ----------------------------------------------------------------------------
 
 def test_routed_log_known_answer():
-    assert flowbench.route_violations(ROUTE_LOG, "") == 0
+    assert flow.route_violations(ROUTE_LOG, "") == 0
 
 
 def test_last_iteration_counts_not_the_first():
     log = ROUTE_LOG.replace(FINAL_COUNT, "[INFO DRT-0199]   Number of violations = 3.")
-    assert flowbench.route_violations(log, "") == 3
+    assert flow.route_violations(log, "") == 3
 
 
 def test_report_markers_count_when_the_log_reads_zero():
-    assert flowbench.route_violations(ROUTE_LOG, DRC_REPORT) == 2
+    assert flow.route_violations(ROUTE_LOG, DRC_REPORT) == 2
 
 
 def test_larger_count_wins_in_both_orders():
     log = ROUTE_LOG.replace(FINAL_COUNT, "[INFO DRT-0199]   Number of violations = 5.")
-    assert flowbench.route_violations(log, DRC_REPORT) == 5
+    assert flow.route_violations(log, DRC_REPORT) == 5
     log = ROUTE_LOG.replace(FINAL_COUNT, "[INFO DRT-0199]   Number of violations = 1.")
-    assert flowbench.route_violations(log, DRC_REPORT) == 2
+    assert flow.route_violations(log, DRC_REPORT) == 2
 
 
 def test_missing_drc_report_fails():
-    with pytest.raises(flowbench.FlowError):
-        flowbench.route_violations(ROUTE_LOG, None)
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(ROUTE_LOG, None)
 
 
 def test_unfinished_routing_fails():
     log = ROUTE_LOG.replace("[INFO DRT-0198] Complete detail routing.", "")
-    with pytest.raises(flowbench.FlowError):
-        flowbench.route_violations(log, "")
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(log, "")
 
 
 def test_garbled_violation_count_fails():
     log = ROUTE_LOG.replace(FINAL_COUNT, "[INFO DRT-0199]   Number of violations = many.")
-    with pytest.raises(flowbench.FlowError):
-        flowbench.route_violations(log, "")
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(log, "")
 
 
 def test_log_without_counts_fails():
     log = "\n".join(line for line in ROUTE_LOG.splitlines() if "DRT-0199" not in line)
-    with pytest.raises(flowbench.FlowError):
-        flowbench.route_violations(log, "")
+    with pytest.raises(flow.FlowError):
+        flow.route_violations(log, "")
 
 
 # ----------------------------------------------------------------------------
@@ -75,12 +75,12 @@ def test_log_without_counts_fails():
 # ----------------------------------------------------------------------------
 
 def test_antenna_known_answer():
-    assert flowbench.antenna_violations(ROUTE_LOG) == 0
+    assert flow.antenna_violations(ROUTE_LOG) == 0
 
 
 def test_antenna_reads_the_last_check():
     log = ROUTE_LOG.replace(FINAL_ANTENNA, FINAL_ANTENNA.replace("Found 0 net", "Found 4 net"))
-    assert flowbench.antenna_violations(log) == 4
+    assert flow.antenna_violations(log) == 4
 
 
 def test_antenna_check_before_routing_only_fails():
@@ -88,14 +88,14 @@ def test_antenna_check_before_routing_only_fails():
     tail = "\n".join(line for line in tail.splitlines() if "ANT-" not in line)
     log = "[INFO ANT-0002] Found 0 net violations.\n" + head + \
         "[INFO DRT-0198] Complete detail routing.\n" + tail
-    with pytest.raises(flowbench.FlowError):
-        flowbench.antenna_violations(log)
+    with pytest.raises(flow.FlowError):
+        flow.antenna_violations(log)
 
 
 def test_garbled_antenna_count_fails():
     log = ROUTE_LOG.replace(FINAL_ANTENNA, FINAL_ANTENNA.replace("Found 0 net", "Found -1 net"))
-    with pytest.raises(flowbench.FlowError):
-        flowbench.antenna_violations(log)
+    with pytest.raises(flow.FlowError):
+        flow.antenna_violations(log)
 
 
 # ----------------------------------------------------------------------------
@@ -103,28 +103,28 @@ def test_garbled_antenna_count_fails():
 # ----------------------------------------------------------------------------
 
 def test_electrical_known_answer():
-    assert flowbench.electrical_violations(FINISH_REPORT) == 0
+    assert flow.electrical_violations(FINISH_REPORT) == 0
     report = (FINISH_REPORT.replace("max slew violation count 0", "max slew violation count 2")
               .replace("max cap violation count 0", "max cap violation count 1"))
-    assert flowbench.electrical_violations(report) == 3
+    assert flow.electrical_violations(report) == 3
 
 
 def test_timing_counts_are_not_electrical():
     report = FINISH_REPORT.replace("hold violation count 0", "hold violation count 7")
-    assert flowbench.electrical_violations(report) == 0
+    assert flow.electrical_violations(report) == 0
 
 
-@pytest.mark.parametrize("label", flowbench.DRV_COUNTS)
+@pytest.mark.parametrize("label", flow.DRV_COUNTS)
 def test_missing_electrical_section_fails(label):
     report = "\n".join(line for line in FINISH_REPORT.splitlines() if not line.startswith(label))
-    with pytest.raises(flowbench.FlowError):
-        flowbench.electrical_violations(report)
+    with pytest.raises(flow.FlowError):
+        flow.electrical_violations(report)
 
 
 def test_garbled_electrical_count_fails():
     report = FINISH_REPORT.replace("max fanout violation count 0", "max fanout violation count ?")
-    with pytest.raises(flowbench.FlowError):
-        flowbench.electrical_violations(report)
+    with pytest.raises(flow.FlowError):
+        flow.electrical_violations(report)
 
 
 # ----------------------------------------------------------------------------
@@ -132,48 +132,48 @@ def test_garbled_electrical_count_fails():
 # ----------------------------------------------------------------------------
 
 def test_corner_slacks_known_answer():
-    assert flowbench.corner_slacks(case("flow_sta_slow.log")) == (38.615, 0.9056)
-    assert flowbench.corner_slacks(case("flow_sta_fast.log")) == (39.4244, 0.244)
+    assert flow.corner_slacks(case("flow_sta_slow.log")) == (38.615, 0.9056)
+    assert flow.corner_slacks(case("flow_sta_fast.log")) == (39.4244, 0.244)
 
 
 def test_worst_slack_in_both_orders():
-    assert flowbench.worst({"slow": 38.615, "fast": 39.4244}) == (38.615, "slow")
-    assert flowbench.worst({"fast": 39.4244, "slow": 38.615}) == (38.615, "slow")
-    assert flowbench.worst({"slow": 0.9056, "fast": -0.02}) == (-0.02, "fast")
-    assert flowbench.worst({"fast": -0.02, "slow": 0.9056}) == (-0.02, "fast")
+    assert flow.worst({"slow": 38.615, "fast": 39.4244}) == (38.615, "slow")
+    assert flow.worst({"fast": 39.4244, "slow": 38.615}) == (38.615, "slow")
+    assert flow.worst({"slow": 0.9056, "fast": -0.02}) == (-0.02, "fast")
+    assert flow.worst({"fast": -0.02, "slow": 0.9056}) == (-0.02, "fast")
 
 
 def test_no_corner_fails():
-    with pytest.raises(flowbench.FlowError):
-        flowbench.worst({})
+    with pytest.raises(flow.FlowError):
+        flow.worst({})
 
 
 def test_missing_hold_slack_fails():
     output = case("flow_sta_fast.log").replace("corner_hold_slack_ns 0.2440", "")
-    with pytest.raises(flowbench.FlowError):
-        flowbench.corner_slacks(output)
+    with pytest.raises(flow.FlowError):
+        flow.corner_slacks(output)
 
 
 @pytest.mark.parametrize("value", ["INF", "nan", "0.2440ns", "", UNTIMED])
 def test_garbled_slack_fails(value):
     output = case("flow_sta_fast.log").replace("corner_hold_slack_ns 0.2440",
                                                 "corner_hold_slack_ns " + value)
-    with pytest.raises(flowbench.FlowError):
-        flowbench.corner_slacks(output)
+    with pytest.raises(flow.FlowError):
+        flow.corner_slacks(output)
 
 
 def test_clean_constraints_pass():
-    flowbench.constraint_findings("No paths found.\n")
+    flow.constraint_findings("No paths found.\n")
 
 
 @pytest.mark.parametrize("finding", ["Warning: There are 10 unconstrained endpoints.",
                                      "Warning: There is 1 output port missing set_output_delay."])
 def test_constraint_findings_fail(finding):
-    with pytest.raises(flowbench.FlowError):
-        flowbench.constraint_findings("slack (MET)\n%s\n  code[0]\n" % finding)
+    with pytest.raises(flow.FlowError):
+        flow.constraint_findings("slack (MET)\n%s\n  code[0]\n" % finding)
 
 
 def test_missing_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert flowbench.main() == 1
+    assert flow.main() == 1
     assert capsys.readouterr().out == ""

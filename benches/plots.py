@@ -3,7 +3,7 @@
 # ============================================================================
 """Datasheet curves from the run folders that `signoff run` leaves.
 
-    python3 -m gwalt.plots --run build/signoff/gwalt --code-record build/model/bw_code.txt --out doc/img
+    python3 -m benches.plots --run build/signoff/gwalt --code-record build/model/bw_code.txt --out doc/img
 
 Every curve is read from a bench's own output, and a missing or unreadable
 file stops the script with nothing written for that curve.
@@ -21,7 +21,7 @@ matplotlib.use("Agg")
 import matplotlib.pyplot as pyplot  # noqa: E402
 import numpy  # noqa: E402
 
-from gwalt import eye, prbs  # noqa: E402
+from benches import eye, prbs  # noqa: E402
 
 PROCESSES = ("tt", "ss", "ff", "sf", "fs")
 SIZE = (5.0, 3.2)
@@ -225,7 +225,7 @@ def main(argv=None):
             continue
         figure.tight_layout()
         figure.savefig(os.path.join(args.out, name), dpi=DPI,
-                       metadata={"Software": "python3 -m gwalt.plots (make plots)"})
+                       metadata={"Software": "python3 -m benches.plots (make plots)"})
         pyplot.close(figure)
         print("wrote %s" % os.path.join(args.out, name))
     return status

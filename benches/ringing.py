@@ -72,7 +72,7 @@ def ring(times, values, step, threshold, window=SETTLED):
 
 def measure(items, folder, step, threshold):
     """Figures NAME_overshoot_mv and NAME_ring_cycles for each NAME=FILE item."""
-    from gwalt import eye
+    from benches import eye
 
     figures = {}
     for item in items:

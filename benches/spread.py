@@ -11,7 +11,8 @@ bandwidth is printed for both, with the rail minus the law at each corner.
 import os
 import sys
 
-from gwalt import channel_deck, corners, gate, law as lawmodule, spice
+from benches import channel_deck, gate
+from gwalt import corners, law as lawmodule, spice
 
 CONDITIONS = ".temp 27\n.param vdd=1.8\n.param dvdd=1.8\n"
 FIGURES = ("vrefn", "vsgp", "vrail", "vset", "zt_dbohm", "bw_mhz")

@@ -1,5 +1,5 @@
 # ============================================================================
-# trimbench.py   production trim of one mismatch sample
+# trim.py   production trim of one mismatch sample
 # ============================================================================
 """The tester's sequence on one part, with gwalt_ctrl in co-simulation.
 
@@ -22,7 +22,8 @@ mismatch draw.
 import os
 import sys
 
-from gwalt import channel_deck, gate, law as lawmodule, spice, trim
+from benches import channel_deck, gate
+from gwalt import law as lawmodule, spice, trim
 
 FIGURES = ("vrefn", "vsgp", "vrail", "avdd", "mon_refn", "mon_refp", "mon_rail", "mon_avdd")
 REGISTER = tuple("q%d" % bit for bit in (4, 3, 2, 1, 0))

@@ -1,5 +1,5 @@
 # ============================================================================
-# flowbench.py   gwalt_ctrl through the ORFS flow and timed at two corners
+# flow.py   gwalt_ctrl through the ORFS flow and timed at two corners
 # ============================================================================
 """Run the stock ORFS flow on gwalt_ctrl and print its violations and slacks.
 

@@ -17,7 +17,8 @@ import os
 import re
 import sys
 
-from gwalt import eye, law as lawmodule, ringing
+from benches import eye, ringing
+from gwalt import law as lawmodule
 
 # Half widths of the windows (V) at a process corner, about the readings
 # that the law was fitted on.

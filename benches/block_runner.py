@@ -1,5 +1,5 @@
 # ============================================================================
-# blocks.py   block benches at chosen process corners
+# block_runner.py   block benches at chosen process corners
 # ============================================================================
 """Run a block bench of benches/blocks at process corners or at the crossings.
 
@@ -7,7 +7,7 @@ A block bench includes ../../build/header/tt.spice; each run replaces that
 line with the header of its corner (made by `make headers`), runs ngspice in
 build/blocks/BENCH_PROCESS and prints the lines that the bench echoed.
 
-At a crossing of gwalt.crossings the header also carries the crossing's
+At a crossing of benches.crossings the header also carries the crossing's
 passives, and the bench's own .temp and supply parameter lines take the
 crossing's values. A bench that sweeps temperature itself keeps its sweep,
 which holds the crossing's temperature, and a bench with no supply
@@ -20,7 +20,8 @@ import re
 import subprocess
 import sys
 
-from gwalt import corners, crossings, spice
+from benches import crossings
+from gwalt import corners, spice
 
 HEADER_LINE = ".include ../../build/header/tt.spice"
 TEMP_LINE = re.compile(r"^\.temp\s+\S+\s*$", re.I | re.M)
@@ -98,7 +99,7 @@ def main(argv=None):
     parser.add_argument("bench")
     parser.add_argument("--process", nargs="+", default=["tt"], choices=corners.PROCESSES)
     parser.add_argument("--crossings", action="store_true",
-                        help="run at the four crossings of gwalt.crossings instead")
+                        help="run at the four crossings of benches.crossings instead")
     args = parser.parse_args(argv)
     runs = ([(crossing.process, crossing) for crossing in crossings.CROSSINGS] if args.crossings
             else [(process, None) for process in args.process])

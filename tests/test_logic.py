@@ -7,9 +7,9 @@ import subprocess
 
 import pytest
 
-from gwalt import logicbench
+from benches import logic
 
-PATCH = os.path.join(logicbench.ROOT, "tests", "cases", "ctrl_bit_reverse.patch")
+PATCH = os.path.join(logic.ROOT, "tests", "cases", "ctrl_bit_reverse.patch")
 
 
 def bench_text(failed=2, checks=190):
@@ -21,13 +21,13 @@ def bench_text(failed=2, checks=190):
 
 def run_bench(tmp_path, monkeypatch, capsys, rtl):
     monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path / "run"))
-    code = logicbench.main(["--rtl", str(rtl)])
+    code = logic.main(["--rtl", str(rtl)])
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     return code, printed
 
 
 def rtl_copy(tmp_path, patch=None):
-    shutil.copytree(os.path.join(logicbench.ROOT, "rtl"), str(tmp_path / "rtl"))
+    shutil.copytree(os.path.join(logic.ROOT, "rtl"), str(tmp_path / "rtl"))
     if patch:
         subprocess.run(["patch", "-p1", "-s", "-i", patch], cwd=str(tmp_path), check=True)
     return tmp_path / "rtl"
@@ -38,21 +38,21 @@ def rtl_copy(tmp_path, patch=None):
 # ----------------------------------------------------------------------------
 
 def test_failures_known_answer():
-    assert logicbench.failures(bench_text(failed=3)) == 3
-    assert logicbench.failures(bench_text(failed=0)) == 0
+    assert logic.failures(bench_text(failed=3)) == 3
+    assert logic.failures(bench_text(failed=0)) == 0
 
 
 def test_unknowns_known_answer():
     text = ("UNKNOWN 25.0 ns: code[0] = x, reset, clock unknown\n"
             "UNKNOWN 25.0 ns: code[3] = x, reset, clock unknown\n"
             "RESULT samples 14 unknown_bits 2\n")
-    assert logicbench.unknowns(text) == 2
+    assert logic.unknowns(text) == 2
 
 
 def test_missing_result_line_fails():
     text = bench_text().replace("RESULT", "# RESULT")
-    with pytest.raises(logicbench.LogicError):
-        logicbench.failures(text)
+    with pytest.raises(logic.LogicError):
+        logic.failures(text)
 
 
 @pytest.mark.parametrize("line", ["RESULT checks 190 failures x",
@@ -61,23 +61,23 @@ def test_missing_result_line_fails():
                                   "RESULT checks 190 failures 2 extra"])
 def test_garbled_result_line_fails(line):
     text = bench_text().replace("RESULT checks 190 failures 2", line)
-    with pytest.raises(logicbench.LogicError):
-        logicbench.failures(text)
+    with pytest.raises(logic.LogicError):
+        logic.failures(text)
 
 
 def test_second_result_line_fails():
-    with pytest.raises(logicbench.LogicError):
-        logicbench.failures(bench_text() + "RESULT checks 190 failures 0\n")
+    with pytest.raises(logic.LogicError):
+        logic.failures(bench_text() + "RESULT checks 190 failures 0\n")
 
 
 def test_count_must_agree_with_reported_failures():
-    with pytest.raises(logicbench.LogicError):
-        logicbench.failures(bench_text().replace("failures 2", "failures 0"))
+    with pytest.raises(logic.LogicError):
+        logic.failures(bench_text().replace("failures 2", "failures 0"))
 
 
 def test_run_without_checks_fails():
-    with pytest.raises(logicbench.LogicError):
-        logicbench.failures(bench_text(failed=0, checks=0))
+    with pytest.raises(logic.LogicError):
+        logic.failures(bench_text(failed=0, checks=0))
 
 
 # ----------------------------------------------------------------------------
@@ -107,5 +107,5 @@ def test_rtl_that_does_not_compile_prints_nothing(tmp_path, monkeypatch, capsys)
 
 def test_missing_run_folder_fails(monkeypatch, capsys):
     monkeypatch.delenv("SIGNOFF_DIR", raising=False)
-    assert logicbench.main([]) == 1
+    assert logic.main([]) == 1
     assert capsys.readouterr().out == ""

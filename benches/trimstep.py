@@ -19,7 +19,8 @@ import os
 import re
 import sys
 
-from gwalt import channel_deck, gate, law as lawmodule, spice
+from benches import channel_deck, gate
+from gwalt import law as lawmodule, spice
 
 # Five-bit patterns that differ from their own reversal, each reaching a
 # different bit of the ladder.

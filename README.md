@@ -159,8 +159,8 @@ The table below lists where each part lives.
 | tb/ | the self-checking testbench of gwalt_ctrl and its reset test |
 | flow/ | the ORFS configuration and constraints of gwalt_ctrl |
 | model/ | the Verilog-A model of the TIA |
-| benches/ | ngspice decks of the whole channel in its harness, the register's operating-point view, block benches in benches/blocks/, and the benches of each drawn cell alone in benches/cells/ |
-| gwalt/ | the trim procedure, the eye, ringing and trim-step measurements, the law and model fits, the network solver, the command benches and the datasheet curves |
+| benches/ | ngspice decks of the whole channel in its harness, the register's operating-point view, block benches in benches/blocks/ and the benches of each drawn cell alone in benches/cells/, with the command benches and their measurements as the Python package `benches` (run as `python3 -m benches.trim`): the reference gate, the eye, ringing and trim-step measurements, the channel deck builder, the block runner, the model bench and its long records, and the datasheet curves |
+| gwalt/ | what ships with the macro and the design generators: the trim procedure and the law's constants (law.json), the law's fit, the summing-network solver, and the kit headers and ngspice runner that they share with the benches |
 | layout/ | one Magic script a drawn cell on the shared procedures of draw.tcl, and the plot of a layout |
 | signoff/ | the configurations, the locked limits and the pending list |
 | tests/ | pytest, with test inputs in tests/cases/ |
