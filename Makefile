@@ -42,6 +42,7 @@ headers:
 
 fit: headers layout
 	signoff extract signoff/gwalt_core.toml gwalt_core
+	signoff extract signoff/gwalt_blocks.toml gwalt_refn gwalt_refp
 	$(PYTHON) -m gwalt.fit
 
 prbs:

@@ -4,8 +4,8 @@
 """Ntau and Ptau of the law, fitted on the transistors at 27 C and 1.8 V.
 
 At each process corner the extracted TIA core is swept over its rail, and the rail
-that gives the tt bandwidth at V0 is found by interpolation. The references
-are read at the same corners, and the slopes are the least-squares fit of
+that gives the tt bandwidth at V0 is found by interpolation. The extracted
+references are read at the same corners, and the slopes are the least-squares fit of
 the restoring rails against the reference shifts. The result is written to
 gwalt/law.json.
 """
@@ -109,9 +109,9 @@ def core_deck(header, core):
     return "\n".join(lines)
 
 
-def reference_deck(header):
+def reference_deck(header, references):
     lines = ["GWALT reference readings", header.rstrip(), CONDITIONS.rstrip()]
-    lines += [spice.include(path) for path in ("circuits/gwalt_refn.spice", "circuits/gwalt_refp.spice")]
+    lines += [".include %s" % path for path in references]
     lines += [
         "vavdd avdd 0 {vdd}",
         "vsink sinks 0 1.0",
@@ -137,15 +137,16 @@ def read_sweep(path):
     return rails, bandwidths
 
 
-def measure(folder, core):
-    if not os.path.isfile(core):
-        raise FitError("no core netlist at %s, run make layout and signoff extract" % core)
+def measure(folder, core, references):
+    for netlist in (core,) + tuple(references):
+        if not os.path.isfile(netlist):
+            raise FitError("no netlist at %s, run make layout and signoff extract" % netlist)
     data = {}
     for process in corners.PROCESSES:
         header = corners.kit_header(process)
         spice.run(core_deck(header, core), folder, "sweep_" + process, ())
         rails, bandwidths = read_sweep(os.path.join(folder, "sweep_%s.log" % process))
-        readings = spice.run(reference_deck(header), folder, "refs_" + process, ("vrefn", "vsgp"))
+        readings = spice.run(reference_deck(header, references), folder, "refs_" + process, ("vrefn", "vsgp"))
         data[process] = {"rails": rails, "bw_mhz": bandwidths, **readings}
     return data
 
@@ -170,7 +171,7 @@ def fit(data):
                                     V0 + K_FLOOR * VBG)
         constant = ntau * tt["vrefn"] + ptau * tt["vsgp"] - V0
     return {
-        "generated_by": "python3 -m gwalt.fit (extracted core, schematic references, "
+        "generated_by": "python3 -m gwalt.fit (extracted core and references, "
                         "27 C, 1.8 V, typical passives)",
         "v0": V0, "ntau": ntau, "ptau": ptau, "vrefn_tt": tt["vrefn"], "vsgp_tt": tt["vsgp"],
         "lsb": LSB, "k": constant / VBG, "bw_target_mhz": target,
@@ -185,9 +186,12 @@ def main(argv=None):
     parser.add_argument("--folder", default="build/fit")
     parser.add_argument("--out", default=lawmodule.LAW_FILE)
     parser.add_argument("--core", default="build/extracted/gwalt_core.spice")
+    parser.add_argument("--references", nargs=2, metavar=("REFN", "REFP"),
+                        default=["build/extracted/gwalt_refn.spice", "build/extracted/gwalt_refp.spice"])
     args = parser.parse_args(argv)
     try:
-        result = fit(measure(os.path.abspath(args.folder), os.path.abspath(args.core)))
+        references = tuple(os.path.abspath(path) for path in args.references)
+        result = fit(measure(os.path.abspath(args.folder), os.path.abspath(args.core), references))
     except (OSError, FitError, spice.SpiceError, corners.HeaderError) as error:
         print("fit: %s" % error, file=sys.stderr)
         return 1

@@ -117,8 +117,20 @@ def made_up_data(ntau, ptau, vrefn=0.89, vsgp=1.05):
 
 
 def test_a_missing_core_netlist_fails(tmp_path):
+    references = [tmp_path / name for name in ("gwalt_refn.spice", "gwalt_refp.spice")]
+    for path in references:
+        path.write_text("* reference\n")
     with pytest.raises(fit.FitError):
-        fit.measure(str(tmp_path), str(tmp_path / "gwalt_core.spice"))
+        fit.measure(str(tmp_path), str(tmp_path / "gwalt_core.spice"), [str(path) for path in references])
+
+
+def test_a_missing_reference_netlist_fails(tmp_path):
+    core = tmp_path / "gwalt_core.spice"
+    core.write_text("* core\n")
+    refn = tmp_path / "gwalt_refn.spice"
+    refn.write_text("* reference\n")
+    with pytest.raises(fit.FitError):
+        fit.measure(str(tmp_path), str(core), [str(refn), str(tmp_path / "gwalt_refp.spice")])
 
 
 def test_law_params_for_block_benches(tmp_path):
