@@ -16,6 +16,8 @@ array set kinds {
     unit      {nfet_01v8_lvt  1     3}
     short     {nfet_01v8_lvt  1     1}
     kick      {nfet_01v8_lvt  0.42  2}
+    follower  {nfet_01v8_lvt  5     0.5}
+    level     {nfet_01v8_lvt  1.3   0.5}
     weak_n    {nfet_01v8      0.42  15}
     lift      {nfet_01v8      0.42  1}
     sink      {nfet_01v8_lvt  6.5   1.5}
@@ -36,12 +38,13 @@ array set kinds {
 # nMOS unit array
 # ----------------------------------------------------------------------------
 # Pieces of 1/3 units on ng: k and d are strings of nine (K1 feed xmn1 and
-# diode xmn2), j1 to j4 strings of four (the wide sides' own legs xmj),
-# i1 to i4 four parallel units (the diode sides' sinks xmi), x a dummy.
+# diode xmn2, whose drains meet at nt), j1 to j4 strings of four (the wide
+# sides' own legs xmj), i1 to i4 four parallel units (the diode sides' sinks
+# xmi), x a dummy.
 
 array set unit_pieces [list \
     k  [list unit 9 {cg - - - - - - - - avss} ng 0] \
-    d  [list unit 9 {ng - - - - - - - - avss} ng 0] \
+    d  [list unit 9 {nt - - - - - - - - avss} ng 0] \
     x  [list unit 4 {avss avss avss avss avss} dummy 0]]
 foreach pair {1 2 3 4} {
     set unit_pieces(j$pair) [list unit 4 [list da$pair - - - avss] ng 0]
@@ -75,16 +78,20 @@ foreach line $unit_map {
 # Other rows
 # ----------------------------------------------------------------------------
 
-# start-up detector, kick and cascode bias, nMOS
+# start-up detector, kick, cascode bias and the ng follower, nMOS
 set start_row {
-    {weak_n 4 {ny - - - avss}  vrefp 0}
-    {unit   8 {nx nm nx nm nx nm nx nm nx} ng 1.0}
-    {short  1 {nm avss}        ny    1.0}
-    {kick   1 {pg ng}          nx    1.0}
-    {lift   1 {nc avdd}        nx    1.0}
-    {weak_n 1 {nc avss}        nc    1.0}
-    {unit   1 {pc avss}        ng    1.0}
-    {short  1 {pg cg}          nc    1.0}
+    {weak_n   4 {ny - - - avss}                     vrefp 0}
+    {unit     8 {nx nm nx nm nx nm nx nm nx}        ng    1.0}
+    {short    1 {nm avss}                           ny    1.0}
+    {kick     1 {pg ng}                             nx    1.0}
+    {lift     1 {nc avdd}                           nx    1.0}
+    {weak_n   1 {nc avss}                           nc    1.0}
+    {unit     1 {pc avss}                           ng    1.0}
+    {short    1 {pg cg}                             nc    1.0}
+    {follower 8 {ng avdd ng avdd ng avdd ng avdd ng} nd    1.0}
+    {level    1 {nt nd}                             nd    1.0}
+    {sink     3 {avss ng avss ng}                   ng    1.0}
+    {sink     4 {avss avss avss avss avss}          nd    1.0}
 }
 
 # sensing sinks round their cascode, the diode sides' cascodes at the ends
@@ -133,7 +140,7 @@ set top_row {
     {detect   1 {ny avdd}       vrefp 2.0}
     {bias_p   1 {pc avdd}       pc    2.0}
     {res      1 {pr avdd}       vrefp 2.0}
-    {feed_cas 1 {ng cp}         pc    2.0}
+    {feed_cas 1 {nd cp}         pc    2.0}
     {shunt    2 {avdd ns1 avdd} da1   2.0}
     {shunt    2 {avdd ns2 avdd} da2   0}
     {shunt    2 {avdd ns3 avdd} da3   0}
@@ -173,7 +180,7 @@ foreach net {avdd avss vrefp} {
 }
 
 # inner nodes for the benches' nodesets
-foreach net {pg ng nc pc na nb1 nb2 nb3 nx ny} {
+foreach net {pg ng nd nc pc na nb1 nb2 nb3 nx ny} {
     lassign $spine($net) x1 x2
     lassign $reach($net) low high
     box values [grid $x1]um [grid $low]um [grid $x2]um [grid [expr {$low + 0.5}]]um
