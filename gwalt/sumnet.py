@@ -45,8 +45,10 @@ AMPLIFIER_OFFSET = 2.0e-3
 # unit in all, which raised K by 0.6% on the drawn cell. The branch is drawn
 # that much shorter.
 TAP_SOURCE = 0.28
-# Share of gwalt_sumnet's row limits (0.5% on Ntau, Ptau and K, 1% on the LSB)
-# that the counts may take, leaving the rest to the drawn cell's corners.
+# Limits of gwalt_sumnet's own rows in signoff/gwalt_blocks.toml, of which
+# the counts may take ROW_SHARE and leave the rest to the drawn cell's corners
+SLOPE_LIMIT = 0.005
+LSB_LIMIT = 0.01
 ROW_SHARE = 0.8
 BRANCHES = (
     ("f", "sum_out", "sum_inn", "feedback"),
@@ -134,8 +136,8 @@ def solve(law, offset=AMPLIFIER_OFFSET):
 def within_rows(got, law):
     """True when the realised slopes, K and LSB keep inside their share of the cell's row."""
     slopes = (got["ntau"] / law.ntau, got["ptau"] / law.ptau, got["k"] / law_k(law))
-    return all(abs(ratio - 1) <= 0.005 * ROW_SHARE for ratio in slopes) \
-        and abs(got["lsb"] / law.lsb - 1) <= 0.01 * ROW_SHARE
+    return all(abs(ratio - 1) <= SLOPE_LIMIT * ROW_SHARE for ratio in slopes) \
+        and abs(got["lsb"] / law.lsb - 1) <= LSB_LIMIT * ROW_SHARE
 
 
 def law_k(law):

@@ -5,18 +5,19 @@
 #   magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/gwalt_sumnet.tcl
 
 # ----------------------------------------------------------------------------
-# Sizes, as in circuits/gwalt_sumnet.spice
+# Pitches and the branch table
 # ----------------------------------------------------------------------------
+# Units of the network at the generator's own pitch, tree columns at the
+# pMOS ring pitch, the filter MIM as four plates of 31 um
 
-set unit_pitch   0.83
-set column_pitch 1.78
+set unit_pitch     0.83
+set column_pitch   1.78
 set inverter_pitch 1.58
-set track_pitch  0.8
-set track_height 0.5
-set spine_pitch  1.4
-set spine_width  0.8
-set mim_side     31
-set mims         4
+set track_pitch    0.8
+set track_height   0.5
+set spine_pitch    1.4
+set spine_width    0.8
+set mim_side       31
 
 # the summing network's branches, as python3 -m gwalt.sumnet wrote them
 set branches {}
@@ -37,7 +38,7 @@ set extras {
     {xrmn1 refn_buf mon_refn}
 }
 
-# left spines from the cells inwards, then the code spines on the right
+# left spines from the network outwards, then the code spines on the right
 set left_spines {avss sum_inn sum_inp sum_out refn_buf refp_buf vbg_buf tap avdd vset mon_refn mon_refp}
 set code_nets {code0 code0_b code1 code1_b code2 code2_b code3 code3_b code4 code4_b}
 set ports {avdd avss refn_buf refp_buf vbg_buf sum_inp sum_inn sum_out
@@ -165,7 +166,7 @@ set position 1
 set dealt 1
 while {$dealt} {
     set dealt 0
-    foreach {key left} $wanted {
+    foreach key [dict keys $wanted] {
         if {[dict get $wanted $key] == 0} continue
         while {[info exists taken($position)]} { incr position }
         foreach mirrored [list $position [expr {-$position}]] {
@@ -191,9 +192,9 @@ proc slot_x {position} {
 
 array set head {}
 set slot_count [expr {2 * $half + 3 + [llength $extras]}]
-foreach position [list -1 [expr {2 * $half + 1}]] {
-    set head([expr {($position + 1) * $unit_pitch}],top) avss
-    set head([expr {($position + 1) * $unit_pitch}],bottom) avss
+foreach slot [list 0 [expr {2 * $half + 2}]] {
+    set head([expr {$slot * $unit_pitch}],top) avss
+    set head([expr {$slot * $unit_pitch}],bottom) avss
 }
 if {$middle_dummy} {
     set head([slot_x 0],top) avss
@@ -273,7 +274,8 @@ foreach side {top bottom} sign {1 -1} {
 # ----------------------------------------------------------------------------
 # Four plates in a square over the network. Bottom plates share a metal3
 # sheet that reaches the avss spine, top plates join on metal4 above the
-# square and run to the vset spine.
+# square and run to the vset spine. The generator stops at 30 um unless its
+# limits are raised, and the 31 um plates pass both DRC decks.
 
 set mim_pitch 36.0
 set mim_x [expr {$array_right / 2.0 - $mim_pitch / 2.0}]
