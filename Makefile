@@ -54,6 +54,15 @@ tia-temp: headers
 ref-drift: headers
 	$(PYTHON) -m benches.block_runner benches/blocks/ref_drift.sp --process tt ss ff sf fs
 
+# The same deck on the references as drawn, through their extracted netlists
+.PHONY: ref-drift-extracted
+ref-drift-extracted: headers layout
+	signoff extract signoff/gwalt_blocks.toml gwalt_refn gwalt_refp
+	mkdir -p build/drift
+	sed 's#\.\./\.\./circuits/\(gwalt_ref[np]\)\.spice#../../build/extracted/\1.spice#' \
+	    benches/blocks/ref_drift.sp > build/drift/ref_drift.sp
+	$(PYTHON) -m benches.block_runner build/drift/ref_drift.sp --process tt ss ff sf fs
+
 .PHONY: crossings-blocks
 crossings-blocks: headers
 	$(PYTHON) -m benches.block_runner benches/blocks/ref_drift.sp --crossings
