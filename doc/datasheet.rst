@@ -139,10 +139,10 @@ characterisation corners combine them as listed in section 4.
 
 Every figure below comes from one run, ``signoff run signoff/gwalt.toml``
 (run folder build/signoff/gwalt), unless its line names another. The
-whole-channel figures simulate the six drawn cells (gwalt_core, gwalt_refn,
-gwalt_ldo, gwalt_opamp, gwalt_trimbuf and gwalt_sumbias) extracted from their
-layouts (capacitance only), with gwalt_refp and gwalt_sumnet as schematics
-with estimated wire loads, and are marked extracted. Figures marked schematic come from transistor schematics alone,
+whole-channel figures simulate all eight analog leaf cells (gwalt_core,
+gwalt_refn, gwalt_refp, gwalt_ldo, gwalt_opamp, gwalt_sumnet, gwalt_trimbuf
+and gwalt_sumbias) extracted from their layouts (capacitance only), and are
+marked extracted. Figures marked schematic come from transistor schematics alone,
 and figures marked model from model/gwalt_tia.va. The corners are tt
 (1.8 V, 27 C), ss (1.7 V, 0 C, resistors and capacitors high), ff (1.9 V,
 70 C, low), sf (1.7 V, 70 C) and fs (1.9 V, 0 C).
@@ -525,8 +525,10 @@ has no LVS.
 The summing amplifier realises the law as Ntau vrefn + Ptau (AVDD - vrefp)
 - K VBG, where K VBG = Ntau vrefn_tt + Ptau vsgp_tt - V0, because a sum of
 the two references alone has no constant term. The constants are fitted by
-``make fit`` from transistor sweeps of the extracted core with schematic
-references at 27 C and 1.8 V: at each of ss, ff, sf and fs the rail that
+``make fit`` from transistor sweeps of the extracted core with the references
+at 27 C and 1.8 V (the constants in force were fitted on the schematic
+references, and the drawn references keep the rail within 1.44 mV of the law
+at every process corner, so they were not fitted again): at each of ss, ff, sf and fs the rail that
 restores the tt bandwidth is found, and the slopes are the least-squares fit
 of those rails against the reference shifts. They are stored in
 gwalt/law.json, which the fit writes.
@@ -774,8 +776,6 @@ netlists are built from source and not committed.
 The table gives the drawn cells, their areas and the row that each one holds
 alone, from a short bench of the extracted cell (``signoff run
 signoff/gwalt_core.toml`` and ``signoff run signoff/gwalt_blocks.toml``).
-gwalt_refp and gwalt_sumnet are not drawn yet and are simulated as
-schematics.
 
 .. list-table::
    :header-rows: 1
@@ -816,6 +816,21 @@ schematics.
      - each sink against its 1 uA (%)
      - at most 5
      - 2.08 (ff)
+   * - gwalt_refp
+     - 45788
+     - sigma of avdd - vrefp over 30 samples (mV)
+     - at most 10
+     - 6.75
+   * - gwalt_sumnet
+     - 34101
+     - Ntau, Ptau and K against gwalt/law.json, every corner (%)
+     - within 0.5
+     - +0.016, -0.245, +0.243
+   * - gwalt_sumnet
+     -
+     - LSB against gwalt/law.json, every corner (%)
+     - within 1
+     - +0.477 (ff)
 
 The buffers' 6.4 mV is their share of the 12 mV rail-error budget, after the
 trim's quantisation (design notes, section 2.9).
@@ -828,16 +843,16 @@ The drawn core is shown below (7981 um2, ``make layout-png``).
 8 Limits not met
 ================
 
-Every row of the specification is met. The macro is not assembled yet, and
-gwalt_refp and gwalt_sumnet are not drawn, so their figures come from
-schematics with estimated wire loads. The three are listed in
-signoff/pending.
+Every row of the specification is met. Every analog leaf cell is drawn, but
+the macro is not assembled yet, so it has no GDS, LEF or LVS of its own. It
+is listed in signoff/pending.
 
 The dead-reference case of tests/test_dead_reference.py is a listed miss.
 Its patched copy now converges to a started state of the patched reference
 (vrefn 0.852 V, inside its window), so the offset bench does not withhold
 its figure. A reference whose kick never fires is caught by ref_startup.
 
-gwalt_refp's output drifts 33.9 mV from 0 to 70 C at fs (16.8 mV at ff),
+gwalt_refp's output drifts 33.5 mV from 0 to 70 C at fs (16.6 mV at ff),
 which no row covers and the trim, made at one temperature, does not remove
-(``make ref-drift``, schematic, design notes, sections 1.27 and 2.2).
+(``make ref-drift-extracted``, extracted, design notes, sections 1.27 and
+2.2).

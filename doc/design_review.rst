@@ -202,8 +202,9 @@ items are listed in ``signoff/pending``.
      - blocking
      - gwalt_sumnet is drawn as two arrays, the network's units and the
        ladder's 1/8 segments in their own row.
-     - gwalt_sumnet's own row and ``rail_error``, once it is drawn
-     - open, listed in ``signoff/pending`` under gwalt_sumnet
+     - rows ``sumnet_ntau``, ``sumnet_ptau``, ``sumnet_k`` and ``sumnet_lsb``
+       on the extracted cell at every corner, and ``rail_error``
+     - covered
    * - 22
      - An INL about a line through the loaded codes cannot see a reversed
        register, whose codes all land six codes high.

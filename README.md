@@ -26,50 +26,53 @@ the thresholds holds the bandwidth across process.
 
 The table gives each row of the specification at tt (1.8 V, 27 C) and its
 worst over the five corners, as printed by `signoff run signoff/gwalt.toml`
-(run folder build/signoff/gwalt). Every whole-channel figure simulates the
-six drawn cells (gwalt_core, gwalt_refn, gwalt_ldo, gwalt_opamp,
-gwalt_trimbuf and gwalt_sumbias) extracted from their layouts, with
-gwalt_refp and gwalt_sumnet as schematics with estimated wire loads.
-signoff's own table calls such a mixed run schematic. The model row comes
-from the Verilog-A model against the same transistors. Parts not built yet
-are listed in signoff/pending.
+(run folder build/signoff/gwalt). Every whole-channel figure simulates all
+eight analog leaf cells (gwalt_core, gwalt_refn, gwalt_refp, gwalt_ldo,
+gwalt_opamp, gwalt_sumnet, gwalt_trimbuf and gwalt_sumbias) extracted from
+their layouts (capacitance only). gwalt_summer and gwalt_top are netlists
+that include them, and gwalt_ctrl runs as its SystemVerilog in
+co-simulation. The model row comes from the Verilog-A model against the same
+transistors. Parts not built yet are listed in signoff/pending.
 
 | Row | Limit | tt | Worst over the corners |
 |---|---|---|---|
 | Midband transimpedance | 58.5 to 61.5 dBohm | 60.06 dBohm | 58.96 dBohm (ff) |
-| -3 dB bandwidth | at least 300 MHz | 415.6 MHz | 329.7 MHz (ss) |
+| -3 dB bandwidth | at least 300 MHz | 415.0 MHz | 327.1 MHz (ss) |
 | TIA peaking | at most 1 dB | 0.25 dB | 0.72 dB (ff) |
-| Bandwidth max/min over process, compensated | at most 1.3 | 1.021 | |
-| Bandwidth max/min, rail held at tt | printed | 1.492 | |
+| Bandwidth max/min over process, compensated | at most 1.3 | 1.011 | |
+| Bandwidth max/min, rail held at tt | printed | 1.495 | |
 | Eye opening, PRBS7 at 622 Mb/s, 100 uA p-p | at least 60 mV | 99.5 mV | 86.5 mV (ff) |
-| OUT-REF offset, mean +- 3 sigma of 30 samples | within 20 mV | -12.5 to +13.2 mV | |
+| OUT-REF offset, mean +- 3 sigma of 30 samples | within 20 mV | -16.6 to +16.5 mV | |
 | Input-referred noise to 500 MHz | at most 0.5 uA | 0.124 uA | 0.153 uA (ff) |
-| Rail error after trim, mean +- 3 sigma of 30 samples | within 12 mV | -6.9 to +9.7 mV | |
-| Rail error before trim, mean +- 3 sigma of 30 samples | printed | -29.5 to +28.3 mV | |
-| Trim codes to the nearer end of the range | at least 1 | 11 (least of 30 samples) | |
-| Trimmed bandwidth sigma/mean, 30 samples (project row) | at most 0.02 | 0.0159 | |
-| Rail step miss through the register (project row) | at most 0.5 LSB | 0.073 LSB | 0.153 LSB (sf) |
-| Summing amplifier phase margin, least of four loops | at least 50 deg | 87.9 deg | 85.3 deg (ff) |
-| Regulator phase margin | at least 50 deg | 85.5 deg | 85.3 deg (fs) |
+| Rail error after trim, mean +- 3 sigma of 30 samples | within 12 mV | -10.2 to +10.4 mV | |
+| Rail error before trim, mean +- 3 sigma of 30 samples | printed | -22.1 to +24.9 mV | |
+| Trim codes to the nearer end of the range | at least 1 | 13 (least of 30 samples) | |
+| Trimmed bandwidth sigma/mean, 30 samples (project row) | at most 0.02 | 0.0148 | |
+| Rail step miss through the register (project row) | at most 0.5 LSB | 0.033 LSB | 0.108 LSB (sf) |
+| Summing amplifier phase margin, least of four loops | at least 50 deg | 79.9 deg | 77.4 deg (ff) |
+| Regulator phase margin | at least 50 deg | 85.5 deg | 85.2 deg (fs) |
 | vrefn start-up to 1% | at most 50 us | 17.0 us | 19.9 us (ss) |
-| avdd - vrefp start-up to 1% | at most 50 us | 17.7 us | 39.1 us (ss) |
-| Both references within 1 mV, 30 samples (project row) | at most 50 us | 44.6 us (latest) | |
-| Supply current, dark | at most 5.5 mA | 3.46 mA | |
-| Model bandwidth against the transistors | at most 10% | 0.60% | 2.20% (fs) |
+| avdd - vrefp start-up to 1% | at most 50 us | 17.5 us | 21.3 us (sf) |
+| Both references within 1 mV, 30 samples (project row) | at most 50 us | 24.2 us (latest) | |
+| Supply current, dark | at most 5.5 mA | 3.45 mA | |
+| Model bandwidth against the transistors | at most 10% | 0.60% | 2.13% (fs) |
 | Logic bench failures, unknown outputs after reset | 0 | 0, 0 | |
 | Flow violations, setup and hold slack (slow and fast, 5% derate) | 0, at least 0 ns | 0, 38.615 ns, 0.244 ns | |
 | AVDD drop in the trim bench (project row) | at least 5 mV | 26.9 mV | 25.2 mV (fs) |
 
 The four crossings of process against supply, temperature and passives
-(project rows) give 58.54 to 61.39 dBohm, at least 378.8 MHz and at most
-0.48 dB of peaking. All five planted faults are caught: the Rf split (zt),
+(project rows) give 58.54 to 61.39 dBohm, at least 379.4 MHz and at most
+0.48 dB of peaking. The mismatch rows drew new samples once gwalt_refp and
+gwalt_sumnet were extracted, because the netlist holds more devices, so the
+offset and the rail error spread differently from the figures recorded
+before (doc/design_notes.rst, section 1.40). All five planted faults are caught: the Rf split (zt),
 the reference drawn and netlisted without its kick (ref_startup), the
 dropped Miller MIM (tia_peaking) and gwalt_ctrl's reversed bit order
 (logic_bench and trim_step, which it misses by about 6 LSB).
 
-Six cells are drawn, each by its own Magic script on the kit's device
-generators, and each is checked alone: gwalt_core by `signoff run
-signoff/gwalt_core.toml`, the five others by `signoff run
+Every analog leaf cell is drawn, each by its own Magic script on the kit's
+device generators, and each is checked alone: gwalt_core by `signoff run
+signoff/gwalt_core.toml`, the seven others by `signoff run
 signoff/gwalt_blocks.toml`. Both end SIGNOFF PASS, with DRC (KLayout and
 Magic) and LVS clean. The table gives each cell's area and the project row
 on the cell alone, from a short bench of the extracted cell (same runs).
@@ -82,6 +85,24 @@ on the cell alone, from a short bench of the extracted cell (same runs).
 | gwalt_opamp | 1822 um2 | input offset, mean +- 3 sigma of 30 samples | within 6.4 mV | -3.98 to +5.16 mV |
 | gwalt_trimbuf | 46.4 um2 | output from its rail, tap tree loaded | at most 50 mV | 0.037 mV (ff) |
 | gwalt_sumbias | 360.4 um2 | sink against its 1 uA | at most 5% | 2.08% (ff) |
+| gwalt_refp | 45788 um2 | sigma of avdd - vrefp, 30 samples | at most 10 mV | 6.75 mV |
+| gwalt_sumnet | 34101 um2 | Ntau, Ptau and K against gwalt/law.json, every corner | within 0.5% | +0.016%, -0.245%, +0.243% |
+| gwalt_sumnet | | LSB against gwalt/law.json, every corner | within 1% | +0.477% (ff) |
+
+The eight cells add up to 126,339 um2 before the macro is assembled.
+gwalt_sumnet carries a planted fault, a network branch drawn one unit short, which LVS cannot see because the table, the
+netlist and the drawing agree, and which sumnet_ntau catches at +6.8%.
+
+The table below says where each figure comes from.
+
+| Figures | Netlist |
+|---|---|
+| Every row of `signoff run signoff/gwalt.toml` on transistors (ac, channel, offset, noise, trim, trim step, loops, start-up, spread, crossings) | all eight analog leaf cells extracted, gwalt_summer and gwalt_top as netlists that include them |
+| Model bandwidth | the Verilog-A model, fitted on the extracted core and compared with the same transistors |
+| Logic bench, reset test, flow | gwalt_ctrl's SystemVerilog and its routed netlist |
+| Rows on a cell alone (second table) | the cell and every drawn cell in its bench extracted |
+| Reference drift (`make ref-drift-extracted`) | both references extracted; `make ref-drift` gives the schematic |
+| Law constants (`make fit`) | extracted core with schematic references at the last fit |
 
 The buffers' 6.4 mV is their share of the rail-error budget
 (doc/design_notes.rst, section 2.9).
@@ -95,14 +116,16 @@ value (same run as the first table).
 
 | Process | Compensated bandwidth | Rail | Rail minus the law | Bandwidth, vset held |
 |---|---|---|---|---|
-| tt | 415.6 MHz | 1.3503 V | +0.33 mV | 415.6 MHz |
-| ss | 413.6 MHz | 1.4597 V | -0.30 mV | 329.0 MHz |
-| ff | 410.4 MHz | 1.2388 V | +0.95 mV | 482.9 MHz |
-| sf | 418.8 MHz | 1.4651 V | -0.77 mV | 323.5 MHz |
-| fs | 413.9 MHz | 1.2432 V | +1.44 mV | 481.7 MHz |
+| tt | 415.0 MHz | 1.3495 V | -0.41 mV | 415.0 MHz |
+| ss | 411.3 MHz | 1.4565 V | -1.01 mV | 328.3 MHz |
+| ff | 411.5 MHz | 1.2403 V | +0.19 mV | 482.4 MHz |
+| sf | 415.4 MHz | 1.4606 V | -1.44 mV | 322.7 MHz |
+| fs | 415.8 MHz | 1.2460 V | +0.65 mV | 481.2 MHz |
 
 The compensation brings the ratio of the largest to the smallest bandwidth
-from 1.492 to 1.021.
+from 1.495 to 1.011. With the drawn references and network the rail stays
+within 1.44 mV of the law at every process corner, so the law was not
+fitted again.
 
 Under mismatch the trim bench runs the tester's sequence with gwalt_ctrl in
 co-simulation. It gives, over its 30 samples at tt, the bandwidth after trim
@@ -110,13 +133,13 @@ and with vset held at half of V0, and the sigma of each reading (same run).
 
 | Figure | Range | Mean | Sigma |
 |---|---|---|---|
-| Bandwidth after trim | 406.3 to 430.9 MHz | 418.0 MHz | 6.67 MHz (1.59%) |
-| Bandwidth, vset held | 403.6 to 425.7 MHz | 414.6 MHz | 5.18 MHz (1.25%) |
+| Bandwidth after trim | 403.2 to 427.9 MHz | 415.8 MHz | 6.14 MHz (1.48%) |
+| Bandwidth, vset held | 401.6 to 425.8 MHz | 416.3 MHz | 5.53 MHz (1.33%) |
 | vrefn | 865.4 to 886.1 mV | 876.0 mV | 5.69 mV |
-| avdd - vrefp | 959.2 to 986.6 mV | 975.2 mV | 6.17 mV |
+| avdd - vrefp | 961.2 to 982.1 mV | 973.1 mV | 5.40 mV |
 
 The trim-step bench loads codes 2, 6, 19 and 23 through the co-simulated
-register and misses rail(16) + (code - 16) LSB by at most 0.15 LSB. After a
+register and misses rail(16) + (code - 16) LSB by at most 0.11 LSB. After a
 20 mV step on the supply each reference rings for at most one cycle beyond
 2 mV (`make refstep`, every corner, and the 30 samples of refstart). The
 AVDD-to-rail transfer is -3.2 to -5.1 dB and the AVDD-to-(OUT - REF)
