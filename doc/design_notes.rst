@@ -523,9 +523,12 @@ trim and refstart benches drew new values. The offset went from -12.5 to
 With gwalt_refp (669 devices and 955 capacitors) and gwalt_sumnet
 extracted, the specification's benches of ``signoff run
 signoff/gwalt.toml`` took 2244 s on 8 cores against 876 s, and a refstart
-sample takes about 40 s against 20 s. CI's time is recorded in section 2.12.
-The planted faults that rerun refstart and trimstep in series on one core
-set the rest.
+sample takes about 40 s against 20 s. On a clean clone of commit 16468e6 with an empty HOME, ``bash .ci/run``
+passed in 4634 s on 8 cores, of which the specification's benches took
+2504 s and the planted faults 1828 s, against 1460 s in all before. That is
+past the 30 minutes that CI aims at. The planted faults that rerun refstart
+(30 samples) and trimstep (five transients) in series on one core set the
+faults' time, and shortening both is open.
 
 2 Recorded runs
 ===============
