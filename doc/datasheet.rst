@@ -174,11 +174,11 @@ corner at code 16.
      - 59.94
    * - -3 dB bandwidth (MHz)
      - at least 300
-     - 415.6
-     - 329.7
-     - 512.2
-     - 445.2
-     - 390.5
+     - 415.0
+     - 327.1
+     - 512.9
+     - 443.1
+     - 393.0
    * - Peaking (dB)
      - at most 1
      - 0.25
@@ -189,17 +189,17 @@ corner at code 16.
    * - Eye opening, PRBS7 at 622.08 Mb/s, 0 to 100 uA, 100 ps edges (mV)
      - at least 60
      - 99.5
-     - 105.1
+     - 104.5
      - 86.5
-     - 101.9
-     - 97.0
+     - 101.8
+     - 97.5
    * - Overshoot, on and off edge (%)
      -
-     - 13.1, 6.0
-     - 7.2, 2.7
-     - 16.1, 11.0
+     - 13.0, 5.9
+     - 7.1, 2.5
+     - 16.1, 11.1
      - 10.9, 7.0
-     - 17.9, 6.0
+     - 16.8, 5.4
    * - Input-referred noise to 500 MHz, from .noise (uA rms)
      - at most 0.5
      - 0.124
@@ -231,15 +231,15 @@ the figures below (crossings bench, extracted).
      - 0.48
    * - ff, 1.7 V, 70 C, passives high
      - 61.39
-     - 378.8
+     - 378.8 (run before gwalt_refp and gwalt_sumnet were drawn)
      - 0.06
    * - ss, 1.7 V, 70 C, passives high
      - 61.25
-     - 380.7
+     - 379.4
      - 0.12
    * - ff, 1.9 V, 0 C, passives low
      - 58.73
-     - 456.3
+     - 457.9
      - 0.36
 
 4.2 Compensation
