@@ -227,11 +227,11 @@ the figures below (crossings bench, extracted).
      - Peaking (dB)
    * - ss, 1.7 V, 0 C, passives low
      - 58.54
-     - 458.2
+     - 455.0
      - 0.48
    * - ff, 1.7 V, 70 C, passives high
      - 61.39
-     - 378.8 (run before gwalt_refp and gwalt_sumnet were drawn)
+     - 379.4
      - 0.06
    * - ss, 1.7 V, 70 C, passives high
      - 61.25
