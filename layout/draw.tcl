@@ -69,8 +69,8 @@ proc place {name x y} {
 array set spine {}
 array set reach {}
 
-proc touch {key y} {
-    global reach
+proc touch {key y {spans reach}} {
+    upvar #0 $spans reach
     if {![info exists reach($key)]} {
         set reach($key) [list $y $y]
     } else {

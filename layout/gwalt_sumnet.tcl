@@ -70,16 +70,6 @@ proc packed {runs} {
     return [list [llength $ends] $placed]
 }
 
-proc touch3 {net y} {
-    global reach3
-    if {![info exists reach3($net)]} {
-        set reach3($net) [list $y $y]
-    } else {
-        lassign $reach3($net) low high
-        set reach3($net) [list [expr {min($low, $y)}] [expr {max($high, $y)}]]
-    }
-}
-
 # a metal2 run from x1 to x2 on the track whose bottom is y, joined to the
 # net's spine when it has one and reaches it
 proc run {net x1 x2 y} {
@@ -91,8 +81,8 @@ proc run {net x1 x2 y} {
         if {$s1 > $x2} { set x2 $s2 }
         if {$s1 >= $x1 && $s2 <= $x2} {
             rect via2 [expr {$s1 + 0.2}] [expr {$y + 0.05}] [expr {$s2 - 0.2}] [expr {$y2 - 0.05}]
-            touch3 $net $y
-            touch3 $net $y2
+            touch $net $y reach3
+            touch $net $y2 reach3
         }
     }
     rect metal2 [expr {$x1 - 0.2}] $y [expr {$x2 + 0.2}] $y2
@@ -294,12 +284,12 @@ set sheet_bottom [expr {$mim_y - 17.0}]
 set sheet_top [expr {$mim_y + $mim_pitch + 17.0}]
 lassign $spine3(avss) s1 s2
 rect metal3 $s1 $sheet_bottom [expr {$mim_x + $mim_pitch + 17.5}] $sheet_top
-touch3 avss $sheet_bottom
+touch avss $sheet_bottom reach3
 set strap_y [expr {$mim_y + $mim_pitch + 17.5}]
 lassign $spine3(vset) s1 s2
 rect metal4 [expr {$s1 - 0.2}] $strap_y [expr {$mim_x + $mim_pitch + 1.0}] [expr {$strap_y + 2.0}]
 rect via3 [expr {$s1 + 0.2}] [expr {$strap_y + 0.3}] [expr {$s2 - 0.2}] [expr {$strap_y + 0.7}]
-touch3 vset [expr {$strap_y + 1.0}]
+touch vset [expr {$strap_y + 1.0}] reach3
 
 # ----------------------------------------------------------------------------
 # Tap tree columns
