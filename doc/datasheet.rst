@@ -847,6 +847,10 @@ Every row of the specification is met. Every analog leaf cell is drawn, but
 the macro is not assembled yet, so it has no GDS, LEF or LVS of its own. It
 is listed in signoff/pending.
 
+The 8 mV offset case of tests/test_sumnet.py is a listed miss. The network
+solver keeps every slope inside gwalt_sumnet's rows, so it finds no counts
+that aim the rail 8 mV under V0, and it aims 2.0 mV under V0 instead.
+
 The dead-reference case of tests/test_dead_reference.py is a listed miss.
 Its patched copy now converges to a started state of the patched reference
 (vrefn 0.852 V, inside its window), so the offset bench does not withhold

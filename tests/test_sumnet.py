@@ -19,6 +19,15 @@ def test_solved_counts_realise_the_law():
     assert all(value * 4 == int(value * 4) for value in counts.values())
 
 
+# The solver now keeps every slope inside gwalt_sumnet's rows, so an 8 mV
+# aim below V0 finds no counts. The case stays as a listed miss.
+@pytest.mark.xfail(strict=True, raises=ValueError,
+                   reason="an 8 mV aim under V0 is past gwalt_sumnet's K row, so no counts are found")
+def test_counts_aim_under_v0_by_an_8_mv_offset():
+    counts = sumnet.solve(LAW, offset=8e-3)
+    assert sumnet.rail_error(counts, LAW) == pytest.approx(-8e-3, abs=1e-3)
+
+
 def test_counts_aim_under_v0_by_the_offset():
     counts = sumnet.solve(LAW, offset=2e-3)
     assert sumnet.rail_error(counts, LAW) == pytest.approx(-2e-3, abs=1e-3)
