@@ -511,7 +511,7 @@ gwalt_refp's schematic carried 5 to 20 fF a node, and its extraction gives
 100 fF is K2's own n-well. The estimates were therefore 10 to 100 times low
 on the reference's slow nodes, which is how section 1.38 was missed on the
 schematic. Both cells lost their wire loads when drawn. The extracted
-netlists also hold more devices (gwalt_refp 669 against 530), and each
+netlists also hold more devices (gwalt_refp 685 MOS against 539), and each
 mismatch sample is drawn device by device, so the 30 samples of the offset,
 trim and refstart benches drew new values. The offset went from -12.5 to
 +13.2 mV to -16.6 to +16.5 mV at 3 sigma, and the rail error after trim from
@@ -520,7 +520,7 @@ trim and refstart benches drew new values. The offset went from -12.5 to
 1.41 Two more extracted cells doubled the benches' time
 -------------------------------------------------------
 
-With gwalt_refp (669 devices and 955 capacitors) and gwalt_sumnet
+With gwalt_refp (685 MOS and 1011 capacitors) and gwalt_sumnet
 extracted, the specification's benches of ``signoff run
 signoff/gwalt.toml`` took 2244 s on 8 cores against 876 s, and a refstart
 sample takes about 40 s against 20 s. On a clean clone of commit 16468e6 with an empty HOME, ``bash .ci/run``
