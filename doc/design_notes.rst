@@ -526,7 +526,8 @@ signoff/gwalt.toml`` took 2244 s on 8 cores against 876 s, and a refstart
 sample takes about 40 s against 20 s. On a clean clone of commit 16468e6 with an empty HOME, ``bash .ci/run``
 passed in 4634 s on 8 cores, of which the specification's benches took
 2504 s and the planted faults 1828 s, against 1460 s in all before. That is
-past the 30 minutes that CI aims at. The planted faults that rerun refstart
+past the 30 minutes that CI aims at. A second clean clone, of commit
+a9dea1b, passed in 3647 s (benches 2095 s, faults 1312 s). The planted faults that rerun refstart
 (30 samples) and trimstep (five transients) in series on one core set the
 faults' time, and shortening both is open.
 
