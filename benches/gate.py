@@ -8,6 +8,11 @@ and check_vrail, and each figure as gate_NAME. When every reading lies in the
 window of the process corner, the figures are printed again as NAME, which is
 the only form that the specification rows read. A dead reference therefore
 gives a row with no value, never a passing one.
+
+A start-up bench names its settling figures and the reading each belongs to
+(--settle settle_n_us=vrefn). A reading outside its window at the end of the
+run has never settled, so its settling figure is printed as the run's length
+(--run-us), which fails its row, while every other figure is withheld.
 """
 
 import argparse
@@ -114,6 +119,29 @@ def worst(figures, name):
     return result
 
 
+def never_settled(failures, settle, run_us):
+    """The settling figures whose reading failed its window, each set to the run's length."""
+    if run_us is None or not math.isfinite(run_us) or run_us <= 0:
+        raise GateError("--settle needs the run's length in us (--run-us)")
+    late = {}
+    for name, reading in settle:
+        if reading not in CHECKS:
+            raise GateError("--settle %s=%s names no window reading" % (name, reading))
+        if any(failure.startswith(reading + " ") for failure in failures):
+            late[name] = run_us
+    return late
+
+
+def settle_pairs(texts):
+    pairs = []
+    for text in texts:
+        name, _, reading = text.partition("=")
+        if not name or not reading:
+            raise GateError("--settle takes FIGURE=READING, not %r" % text)
+        pairs.append((name, reading))
+    return pairs
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description="gate a bench's figures on the reference windows")
     parser.add_argument("--log", default=None, help="deck output (default: $SIGNOFF_DIR/run.log)")
@@ -126,6 +154,10 @@ def main(argv=None):
     parser.add_argument("--step", type=float, default=None, help="time of the step (s) for --ring")
     parser.add_argument("--threshold", type=float, default=None,
                         help="lobe threshold (V) for --ring")
+    parser.add_argument("--settle", action="append", default=[], metavar="FIGURE=READING",
+                        help="a settling figure (us) and the window reading it belongs to")
+    parser.add_argument("--run-us", type=float, default=None,
+                        help="the run's length (us), printed for a reading that never settled")
     parser.add_argument("--worst", action="append", default=[],
                         help="print NAME as the least of the NAME_<loop> figures")
     parser.add_argument("--gain-floor", type=float, default=None,
@@ -138,6 +170,11 @@ def main(argv=None):
         with open(args.deck or os.path.join(os.path.dirname(os.path.abspath(log)), "run.sp")) as handle:
             mismatch = mismatch_run(handle.read())
         failures = windows_fail(checks, args.process, mismatch=mismatch)
+        settle = settle_pairs(args.settle)
+        late = never_settled(failures, settle, args.run_us) if settle else {}
+        for name, _ in settle:
+            if name not in late and name not in figures:
+                raise GateError("the deck printed no gate_%s" % name)
         if args.eye:
             path = args.eye if os.path.isabs(args.eye) else os.path.join(os.path.dirname(log), args.eye)
             times, values = eye.read_waveform(path)
@@ -174,7 +211,16 @@ def main(argv=None):
     if failures:
         for failure in failures:
             print("gate: window: %s" % failure)
-        return 1
+        if not late:
+            return 1
+        # A reading that never settled fails its settling row by the run's
+        # length; the figures of a reading inside its window still stand.
+        for name, _ in settle:
+            value = late.get(name, figures[name])
+            print("gate: %s %s" % (name, "never settled, run's length" if name in late
+                                   else "of a reading inside its window"))
+            print("%s = %.6g" % (name, value))
+        return 0
     for name, value in sorted(figures.items()):
         print("%s = %.6g" % (name, value))
     return 0

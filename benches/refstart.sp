@@ -57,7 +57,10 @@ cw_ibias_ldo ibias_ldo 0 30f
 
 .control
 set num_threads=1
-tran 20n 120u 0 50n uic
+* Steps of at most 100 ns: at tt without mismatch the later reference
+* settles at 23.74, 23.23 and 23.77 us with steps of at most 25, 50 and
+* 100 ns, in half the time of 50 ns (design notes 1.42).
+tran 20n 120u 0 100n uic
 
 * readings just before the supply step
 let vrefn = v(vrefn)

@@ -5,11 +5,12 @@
 
 The supply reaches the macro through 2 ohm shared with 10 mA of other
 receiver blocks, so the macro's own AVDD sits below the tester's. The part is
-read twice in reset (code 16), at the test supply and 100 mV away, and the
-procedure returns the code. A second transient releases the reset with that
-code on TRIM and gives one clock edge, so the register itself sets the
-ladder. The rail error is the rail minus the law evaluated on the reference
-outputs, before and after trim.
+read at the reset code 16, at the test supply and 100 mV away, in one run of
+two operating points, and the procedure returns the code. A transient then
+starts the co-simulated register in reset, reads its outputs there, releases
+the reset with that code on TRIM and gives one clock edge, so the register
+itself sets the ladder. The rail error is the rail minus the law evaluated on
+the reference outputs, before and after trim.
 
 The bandwidth is an ac run at the code that the register applied, read back
 from its outputs, because a d_cosim instance runs one analysis only. A last
@@ -17,6 +18,9 @@ run holds vset at the tt set point, so that the TIA's and regulator's own
 spread can be told from the references'. Every run at the test supply must
 show the same reference voltages, which shows that they carry the same
 mismatch draw.
+
+Each ngspice run of the extracted channel spends most of its time reading
+the netlist, so the two readings in reset share one run.
 """
 
 import os
@@ -39,14 +43,18 @@ RAIL_PER_VSET = 2.0
 SUPPLY_STEP = 0.1
 SUPPLY_MIDDLE = 1.8
 
-# tester sequence (s): readings 12 us after the start in reset, and 12 us
-# after the clock edge that loads the code
-READ_RESET = 12e-6
+# tester sequence (s): the register's outputs are read in reset just before
+# the release, and every figure 12 us after the clock edge that loads the code
+READ_IN_RESET = 0.9e-6
 RELEASE = 1e-6
 EDGE = 2e-6
 READ_TRIMMED = 14e-6
-HELD_IN_RESET = "release=1 edge=1"
 STEP = "20n"
+
+# a rail still moving by more than this over the last 2 us before the
+# trimmed reading has not settled (V)
+SETTLE_WINDOW = 2e-6
+SETTLE_RAIL = 0.3e-3
 
 
 def bits(code):
@@ -75,6 +83,25 @@ def register_readout(read_at):
     return "\n".join(lines)
 
 
+def trimmed_readout():
+    """The register in reset before the release, and the rail's drift before the reading."""
+    lines = ["meas tran reset_%s find v(xh.xtop.%s) at=%g" % (name, name, READ_IN_RESET)
+             for name in REGISTER]
+    lines += ['echo "reset_%s = $&reset_%s"' % (name, name) for name in REGISTER]
+    lines += ["meas tran rail_early find wave_vrail at=%g" % (READ_TRIMMED - SETTLE_WINDOW),
+              'echo "rail_early = $&rail_early"']
+    return "\n".join([register_readout(READ_TRIMMED)] + lines)
+
+
+def readings_at(prefix):
+    """Control lines that print the channel's readings with a prefix, after an op."""
+    lines = []
+    for name, expression in channel_deck.READINGS:
+        lines.append("let %s%s = %s" % (prefix, name, expression))
+        lines.append('echo "%s%s = $&%s%s"' % (prefix, name, prefix, name))
+    return "\n".join(lines)
+
+
 def second_supply(supply):
     return supply - SUPPLY_STEP if supply > SUPPLY_MIDDLE - 1e-6 else supply + SUPPLY_STEP
 
@@ -87,33 +114,36 @@ def main():
         mismatch = gate.mismatch_run(header)
         start = lawmodule.CODE_CENTRE
 
-        # readings in reset at both supplies
-        other = spice.run(channel_deck.deck(header, netlist, "", bits(start), extra=OTHER_BLOCKS,
-                                            analysis="alter vsupply dc=%g\nop"
-                                            % second_supply(supply)),
-                          folder, "second_supply", FIGURES)
-        before = spice.run(channel_deck.deck(header, netlist, register_readout(READ_RESET),
-                                             bits(0), extra=OTHER_BLOCKS, register="cosim",
-                                             analysis="tran %s %g" % (STEP, READ_RESET),
-                                             harness_params=HELD_IN_RESET, read_at=READ_RESET),
-                           folder, "pretrim", FIGURES + REGISTER)
-        for run, figures in (("second_supply", other), ("pretrim", before)):
+        # readings at the reset code at the test supply, then at the second
+        both = spice.run(channel_deck.deck(header, netlist, "", bits(start),
+                                           extra=OTHER_BLOCKS,
+                                           analysis="op\n%s\nalter vsupply dc=%g\nop"
+                                           % (readings_at("test_"), second_supply(supply))),
+                         folder, "readings", tuple("test_" + name for name in FIGURES) + FIGURES)
+        before = {name: both["test_" + name] for name in FIGURES}
+        other = {name: both[name] for name in FIGURES}
+        for run, figures in (("second supply", other), ("test supply", before)):
             failures = gate.windows_fail(figures, process, mismatch=mismatch)
             if failures:
                 raise spice.SpiceError("%s: %s" % (run, "; ".join(failures)))
-        in_force = applied_code(before, supply)
-        if in_force != start:
-            raise spice.SpiceError("the register holds code %d in reset, not %d"
-                                   % (in_force, start))
         code = trim.trim_code(before, other, start, law)
 
-        # trimmed by the register
-        after = spice.run(channel_deck.deck(header, netlist, register_readout(READ_TRIMMED),
+        # trimmed by the register, which is read in reset first
+        in_reset = tuple("reset_" + name for name in REGISTER)
+        after = spice.run(channel_deck.deck(header, netlist, trimmed_readout(),
                                             bits(code), extra=OTHER_BLOCKS, register="cosim",
                                             analysis="tran %s %g" % (STEP, READ_TRIMMED),
                                             harness_params="release=%g edge=%g" % (RELEASE, EDGE),
                                             read_at=READ_TRIMMED),
-                          folder, "posttrim", FIGURES + REGISTER)
+                          folder, "posttrim", FIGURES + REGISTER + in_reset + ("rail_early",))
+        in_force = applied_code({name: after["reset_" + name] for name in REGISTER}, supply)
+        if in_force != start:
+            raise spice.SpiceError("the register holds code %d in reset, not %d"
+                                   % (in_force, start))
+        drift = abs(after["vrail"] - after["rail_early"])
+        if drift > SETTLE_RAIL:
+            raise spice.SpiceError("the trimmed rail still moved %.3f mV in the last %g us"
+                                   % (drift * 1e3, SETTLE_WINDOW * 1e6))
         applied = applied_code(after, supply)
         response = spice.run(channel_deck.deck(header, netlist, channel_deck.BANDWIDTH,
                                                bits(applied), extra=OTHER_BLOCKS),

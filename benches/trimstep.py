@@ -5,8 +5,9 @@
 
 The part is held in reset (code 16) from the operating point, which the
 co-simulated register leaves at code 0, until the rail has settled. At ss the
-rail settles with a time constant near 2.5 us, so each code is held for
-20 us. Then
+rail comes within 0.1 mV of its final value 12 to 14.6 us after each step of
+this sequence (design notes 1.42), so each code is held for 15 us and the
+settling check below refuses a reading that is still moving. Then
 reset is released with TRIM_LOAD high, and each code of CODES is put on TRIM
 and loaded by one clock edge. The rail is read just before the next code
 arrives. Each step is held to the trim procedure's own model of the
@@ -27,10 +28,10 @@ from gwalt import law as lawmodule, spice
 CODES = (2, 6, 19, 23)
 
 # tester sequence (s)
-RESET_READ = 20e-6
-RELEASE = 20.2e-6
-FIRST_EDGE = 21e-6
-HOLD = 20e-6
+RESET_READ = 15e-6
+RELEASE = 15.2e-6
+FIRST_EDGE = 16e-6
+HOLD = 15e-6
 LEAD = 0.5e-6
 READ_AHEAD = 0.1e-6
 CLOCK_HIGH = 0.5e-6

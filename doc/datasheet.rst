@@ -854,7 +854,7 @@ that aim the rail 8 mV under V0, and it aims 2.0 mV under V0 instead.
 The dead-reference case of tests/test_dead_reference.py is a listed miss.
 Its patched copy now converges to a started state of the patched reference
 (vrefn 0.852 V, inside its window), so the offset bench does not withhold
-its figure. A reference whose kick never fires is caught by ref_startup.
+its figure. A reference whose kick never fires is caught by startup_n.
 
 gwalt_refp's output drifts 33.5 mV from 0 to 70 C at fs (16.6 mV at ff),
 which no row covers and the trim, made at one temperature, does not remove

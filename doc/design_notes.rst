@@ -394,7 +394,7 @@ withhold its figure. With the register's view in gwalt_top the operating
 point of the patched copy converges to a started state of the patched
 reference (vrefn 0.852 V against 0.877 V, inside its window), so the offset
 is printed. The case stays in as a listed miss (xfail). A kick that never
-fires is caught in CI by ref_startup (fault refn_no_kick).
+fires is caught in CI by startup_n (fault refn_no_kick, section 1.42).
 
 1.31 Two generated devices shared one cell
 ------------------------------------------
@@ -530,6 +530,56 @@ past the 30 minutes that CI aims at. A second clean clone, of commit
 a9dea1b, passed in 3647 s (benches 2095 s, faults 1312 s). The planted faults that rerun refstart
 (30 samples) and trimstep (five transients) in series on one core set the
 faults' time, and shortening both is open.
+
+1.42 Shorter runs for CI
+------------------------
+
+With signoff's start-up file (``set ngbehavior=hsa``) ngspice reads the
+extracted channel in about 3 s. A deck run by hand without that file takes
+25 s to read it, and the reading time grows with the square of the kit
+devices (700 nfet_01v8_lvt instances 8 s, 1400 instances 28 s), so decks run by
+hand are given ``SPICE_USERINIT_DIR`` pointing at a run's ``spice/``
+folder. The time of a run is then its analyses: an operating point of the
+whole channel takes about 7 s (ngspice falls back to dynamic gmin
+stepping), an ac sweep of 185 points about 7 s, and the transients the rest.
+Five benches were shortened; every figure below is from the extracted cells.
+
+- channel: the largest time step went from 20 to 50 ps, two steps on each
+  100 ps edge. At tt the eye is 99.511 mV against 99.515 mV, the overshoots
+  12.86% and 5.98% against 12.97% and 5.94%, and the run took 161 s
+  against 322 s. With 100 ps the eye read 99.493 mV and the rising
+  overshoot 12.11%, so 50 ps stays.
+- trim: the two readings at the reset code, at the test supply and 100 mV
+  away, are now two operating points of one run, with the register's
+  operating-point view holding code 16. The co-simulated register's own
+  reset code is read in the trimmed transient, 0.9 us after its start, and
+  a trimmed rail that still moves by more than 0.3 mV in the last 2 us is
+  refused. A sample is four runs instead of five, with one 14 us transient
+  instead of two. Over the 30 samples at tt (``signoff sim
+  signoff/gwalt.toml trim --corner tt``, eight at a time) the CPU time fell
+  from 57.3 to 44.3 minutes. The error after trim is unchanged at -10.21
+  to +10.38 mV (3 sigma). The error before trim moved by +0.12 mV, to
+  -21.97 to +24.98 mV, because the former transient read it 12 us after
+  the register's reset, about 0.1 mV short of settled.
+- trimstep: each code is held 15 us instead of 20 us, and the transient
+  is 75.5 us instead of 100.5 us. At ss the rail comes within 0.1 mV of
+  its final value 14.6, 14.3, 12.1, 14.3 and 12.2 us after the reset code
+  and the four loads, so the reading 14.4 us after each edge lies within
+  about 0.1 mV (0.02 LSB), and the settling check (0.05 LSB over the last
+  2 us) is unchanged. The worst step miss is 0.070 LSB at ss (0.078
+  before) and 0.105 LSB at sf (0.108 before). The sf run took 77 s.
+- refstart: the largest time step went from 50 to 100 ns. At tt without
+  mismatch the later reference settles at 23.74, 23.23 and 23.77 us with
+  steps of at most 25, 50 and 100 ns (25.93 us with 200 ns), so the
+  figure's own numerical spread is about 0.5 us at any of the three. The
+  run took 11.1 s against 23.7 s.
+- refn_no_kick now fails startup_n, on the startup bench's five corners,
+  instead of ref_startup on 30 samples in series. The gate prints the
+  settling figure of a reference outside its window at the end of the
+  80 us run as 80 us (``--settle``, tests/test_gate.py). On the patched copy at
+  tt, vrefn ends at 0.350 V, settle_n_us reads 80 us and startup_p is
+  still met at 16.8 us (``signoff sim signoff/gwalt.toml startup --corner
+  tt`` in the copy).
 
 2 Recorded runs
 ===============

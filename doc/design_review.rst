@@ -65,10 +65,11 @@ items are listed in ``signoff/pending``.
      - serious
      - Nodesets on the reference nodes, windows on vrefn, avdd - vrefp and
        vrail before any figure, settling from t = 0 to the last exit from
-       the 1% band.
+       the 1% band. A reference outside its window at the end of the
+       startup bench's 80 us has its settling figure printed as 80 us.
      - ``tests/test_dead_reference.py`` (offset run forced into the zero
-       state), ``tests/test_gate.py``, startup and refstart benches, the
-       planted fault refn_no_kick
+       state), ``tests/test_gate.py`` (settling cases included), startup
+       and refstart benches, the planted fault refn_no_kick (startup_n)
      - covered
    * - 7
      - gwalt_refp copied from gwalt_refn drifts with the pMOS slope.
@@ -151,7 +152,7 @@ items are listed in ``signoff/pending``.
      - The layout fault splits Rf into two series halves, one circuit fault
        drops gwalt_refn's start-up kick and one drops a Miller MIM.
      - ``[[fault]]`` entries rf_split (fails zt on the extracted channel),
-       refn_no_kick (fails ref_startup, row 20) and miller_drop (fails
+       refn_no_kick (fails startup_n, row 20) and miller_drop (fails
        tia_peaking, the model bench's dominant pole moves from 6.33 to
        12.34 MHz at tt)
      - covered
@@ -193,7 +194,7 @@ items are listed in ``signoff/pending``.
      - blocking
      - tests/cases/refn_no_kick.patch removes the kick from the netlist and
        from layout/gwalt_refn.tcl, and its entry redraws only gwalt_refn.
-     - fault refn_no_kick, row ``ref_startup`` on the extracted cell
+     - fault refn_no_kick, row ``startup_n`` on the extracted cell
      - covered
    * - 21
      - Drawing the trim ladder from the network's 0.35/100 units drops the

@@ -161,3 +161,62 @@ def test_low_loop_gain_withholds_the_phase_margin(tmp_path, capsys):
 def test_worst_of_nothing_fails(tmp_path, capsys):
     code, _ = run(tmp_path, capsys, log_text(), "tt", "--worst", "pm_deg")
     assert code == 1
+
+
+# ----------------------------------------------------------------------------
+# Settling figures of a start-up bench
+# ----------------------------------------------------------------------------
+
+SETTLE = ("--settle", "settle_n_us=vrefn", "--settle", "settle_p_us=vsgp", "--run-us", "80")
+STARTED = "gate_settle_n_us = 17.0\ngate_settle_p_us = 21.3\ngate_isupply_ma = 3.45\n"
+
+
+def figures_of(out):
+    return {line.split(" = ")[0]: float(line.split(" = ")[1])
+            for line in out.splitlines() if " = " in line and not line.startswith("gate")}
+
+
+def test_started_references_print_their_own_settling(tmp_path, capsys):
+    code, out = run(tmp_path, capsys, log_text(extra=STARTED), "tt", *SETTLE)
+    assert code == 0
+    figures = figures_of(out)
+    assert figures["settle_n_us"] == 17.0 and figures["settle_p_us"] == 21.3
+    assert figures["isupply_ma"] == 3.45
+
+
+@pytest.mark.parametrize("dead, late, kept", [("vrefn", "settle_n_us", "settle_p_us"),
+                                              ("vsgp", "settle_p_us", "settle_n_us")])
+def test_reference_that_never_settled_prints_the_run_length(tmp_path, capsys, dead, late, kept):
+    values = dict(TT)
+    values[dead] = 0.30
+    code, out = run(tmp_path, capsys, log_text(extra=STARTED, **values), "tt", *SETTLE)
+    assert code == 0
+    figures = figures_of(out)
+    assert figures[late] == 80.0
+    assert figures[kept] == {"settle_n_us": 17.0, "settle_p_us": 21.3}[kept]
+    assert "isupply_ma" not in figures and "zt_dbohm" not in figures
+
+
+def test_dead_rail_alone_withholds_every_figure(tmp_path, capsys):
+    code, out = run(tmp_path, capsys, log_text(vrail=0.2, extra=STARTED), "tt", *SETTLE)
+    assert code == 1
+    assert figures_of(out) == {}
+
+
+def test_settling_without_run_length_fails(tmp_path, capsys):
+    values = dict(TT, vrefn=0.30)
+    code, _ = run(tmp_path, capsys, log_text(extra=STARTED, **values), "tt",
+                  "--settle", "settle_n_us=vrefn")
+    assert code == 1
+
+
+@pytest.mark.parametrize("pair", ["settle_n_us", "settle_n_us=vbg", "=vrefn"])
+def test_garbled_settle_pair_fails(tmp_path, capsys, pair):
+    code, _ = run(tmp_path, capsys, log_text(extra=STARTED), "tt", "--settle", pair,
+                  "--run-us", "80")
+    assert code == 1
+
+
+def test_missing_settling_figure_fails(tmp_path, capsys):
+    code, _ = run(tmp_path, capsys, log_text(extra="gate_settle_p_us = 21.3\n"), "tt", *SETTLE)
+    assert code == 1

@@ -66,7 +66,7 @@ The four crossings of process against supply, temperature and passives
 gwalt_sumnet were extracted, because the netlist holds more devices, so the
 offset and the rail error spread differently from the figures recorded
 before (doc/design_notes.rst, section 1.40). All five planted faults are caught: the Rf split (zt),
-the reference drawn and netlisted without its kick (ref_startup), the
+the reference drawn and netlisted without its kick (startup_n), the
 dropped Miller MIM (tia_peaking) and gwalt_ctrl's reversed bit order
 (logic_bench and trim_step, which it misses by about 6 LSB).
 
