@@ -3,6 +3,7 @@
 # ============================================================================
 """Decks of the whole channel in its harness, for benches run from Python."""
 
+import math
 import os
 import re
 
@@ -100,20 +101,23 @@ def register_view(view):
 
 
 def deck(header, netlist, control, bits=(1, 0, 0, 0, 0), top_text=None, extra="",
-         register="op", analysis="op", harness_params="", read_at=None, harness_text=None):
+         register="op", analysis="op", harness_params="", read_at=None, harness_text=None,
+         nodeset=None):
     """A deck of the channel at the header's supply, models and conditions.
 
     `analysis` is the first analysis of the control block. A deck with the
     co-simulated register runs one analysis only, its transient, and reads
     the operating values at the time `read_at`. `harness_text` stands in for
     the harness file, for a bench that drives the tester's pins itself.
+    `nodeset` is a file of .nodeset lines that an earlier run of the same
+    sample wrote (see nodes_written), used instead of the references' own.
     """
     lines = ["GWALT channel run", header.rstrip()] + leaf_includes(netlist)
     for path in PARENTS:
         lines.append(harness_text if harness_text and path == HARNESS else spice.include(path))
     lines.append(top_text if top_text else spice.include(TOP))
     lines.append(register_view(register))
-    lines.append(spice.include("benches/nodeset.inc"))
+    lines.append(".include %s" % nodeset if nodeset else spice.include("benches/nodeset.inc"))
     lines += [
         "vsupply  supply  0 {vdd}",
         "vdsupply dsupply 0 {dvdd}",
@@ -139,6 +143,52 @@ def deck(header, netlist, control, bits=(1, 0, 0, 0, 0), top_text=None, extra=""
         lines.append('echo "%s = $&%s"' % (name, name))
     lines += [control.rstrip(), ".endc", ".end", ""]
     return "\n".join(lines)
+
+
+# ----------------------------------------------------------------------------
+# Operating points handed on
+# ----------------------------------------------------------------------------
+# An operating point of the whole channel from the references' nodesets
+# alone takes ngspice's gmin stepping, about 6 s, and every ac analysis
+# computes its own again. A later run of the same sample and netlist that
+# starts from every node of an earlier solution converges in about 1 s to
+# the same point (design notes 1.42). `wrnodev` writes the solution as .ic
+# lines; nodes_written turns them into .nodeset lines, which only start the
+# search and hold nothing.
+
+WRITE_NODES = "wrnodev %s"
+IC_LINE = re.compile(r"^\.ic\s+v\(([^()\s]+)\)\s*=\s*(\S+)\s*$", re.I)
+
+
+def nodes_written(folder, written, nodeset):
+    """The .nodeset file made from the `wrnodev` output `written` in `folder`."""
+    source = os.path.join(folder, written)
+    try:
+        with open(source) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise spice.SpiceError("no node voltages were written: %s" % error)
+    lines = []
+    for line in text.splitlines():
+        if not line.strip() or line.startswith("*"):
+            continue
+        match = IC_LINE.match(line)
+        if not match:
+            raise spice.SpiceError("%s: cannot read %r" % (source, line))
+        try:
+            value = float(match.group(2))
+        except ValueError:
+            raise spice.SpiceError("%s: %r is not a voltage" % (source, line))
+        if not math.isfinite(value):
+            raise spice.SpiceError("%s: %r is not finite" % (source, line))
+        lines.append(".nodeset v(%s)=%.9g" % (match.group(1), value))
+    if not lines:
+        raise spice.SpiceError("%s holds no node voltage" % source)
+    target = os.path.join(folder, nodeset)
+    with open(target, "w") as handle:
+        handle.write("* made by benches.channel_deck.nodes_written from %s\n" % written)
+        handle.write("\n".join(lines) + "\n")
+    return target
 
 
 BANDWIDTH = """

@@ -37,6 +37,8 @@ SWEEP = "ac dec 20 1meg 10g"
 DRIVE = "vdrive drive 0 dc 0 ac 1\ncdrive drive xh.in 1u"
 COLUMNS = ("frequency", "gain_re", "gain_im", "admittance_re", "admittance_im")
 SWEEP_FILE = "sweep_code%d.txt"
+NODES_WRITTEN = "nodes_code16.ic"
+NODESET = "nodeset_code16.inc"
 MIN_POINTS = 20
 
 # fit bands, as multiples of the unity-gain frequency of A
@@ -443,9 +445,10 @@ def run_clean(deck, folder, name, wanted):
 # Bench
 # ----------------------------------------------------------------------------
 
-def sweep(header, netlist, folder, code):
+def sweep(header, netlist, folder, code, nodeset=None):
     control = quiescent_control() + sweep_control(code)
-    readings = run_clean(channel_deck.deck(header, netlist, control, code_bits(code), extra=DRIVE),
+    readings = run_clean(channel_deck.deck(header, netlist, control, code_bits(code), extra=DRIVE,
+                                           nodeset=nodeset),
                          folder, "sweep_code%d" % code, READINGS + ("vq",))
     freq, gain, admittance = read_sweep(os.path.join(folder, SWEEP_FILE % code))
     return readings, freq, gain, admittance
@@ -458,9 +461,13 @@ def same_draw(reference, readings, name):
                                    % (key, (readings[key] - reference[key]) * 1e3, name))
 
 
-def build_model(header, netlist, folder, process, mismatch, transistor):
-    """Sweep the amplifier at code 16 (and the rail codes) and fit the model."""
-    readings, freq, gain, admittance = sweep(header, netlist, folder, CODE_CENTRE)
+def build_model(header, netlist, folder, process, mismatch, transistor, nodeset=None):
+    """Sweep the amplifier at code 16 (and the rail codes) and fit the model.
+
+    `nodeset` holds every node of the transistor run's operating point, from
+    which each sweep's operating point starts.
+    """
+    readings, freq, gain, admittance = sweep(header, netlist, folder, CODE_CENTRE, nodeset)
     same_draw(transistor, readings, "the code-16 sweep")
     failures = gate.windows_fail(readings, process, mismatch=mismatch)
     if failures:
@@ -477,7 +484,7 @@ def build_model(header, netlist, folder, process, mismatch, transistor):
         return model
     points = [(CODE_CENTRE, readings["vrail"], model)]
     for code in RAIL_CODES:
-        other, freq, gain, admittance = sweep(header, netlist, folder, code)
+        other, freq, gain, admittance = sweep(header, netlist, folder, code, nodeset)
         same_draw(transistor, other, "the code-%d sweep" % code)
         step = (other["vrail"] - readings["vrail"]) / (code - CODE_CENTRE)
         if not STEP_PER_CODE[0] <= step <= STEP_PER_CODE[1]:
@@ -514,12 +521,15 @@ def main():
         mismatch = gate.mismatch_run(header)
 
         transistor = run_clean(channel_deck.deck(header, netlist, channel_deck.BANDWIDTH,
-                                                 code_bits(CODE_CENTRE)),
+                                                 code_bits(CODE_CENTRE),
+                                                 analysis="op\n" + channel_deck.WRITE_NODES
+                                                 % NODES_WRITTEN),
                                folder, "transistor", READINGS + ("zt_dbohm", "bw_mhz"))
         failures = gate.windows_fail(transistor, process, mismatch=mismatch)
         if failures:
             raise spice.SpiceError("; ".join(failures))
-        model = build_model(header, netlist, folder, process, mismatch, transistor)
+        nodeset = channel_deck.nodes_written(folder, NODES_WRITTEN, NODESET)
+        model = build_model(header, netlist, folder, process, mismatch, transistor, nodeset)
         result = model_bandwidth(header, folder, model, compile_model(folder))
     except (OSError, KeyError, ValueError, spice.SpiceError, gate.GateError) as error:
         print("model: %s" % error, file=sys.stderr)

@@ -6,6 +6,7 @@
 Each corner runs twice: with the rail that the compensation makes, and with
 vset held at its tt value. The ratio of the largest to the smallest
 bandwidth is printed for both, with the rail minus the law at each corner.
+The held run starts from every node of the compensated run's operating point.
 """
 
 import os
@@ -30,7 +31,9 @@ def main():
         for process in corners.PROCESSES:
             header = corners.variant(base, process) + CONDITIONS
             results[process] = spice.run(
-                channel_deck.deck(header, netlist, channel_deck.BANDWIDTH),
+                channel_deck.deck(header, netlist, channel_deck.BANDWIDTH,
+                                  analysis="op\n" + channel_deck.WRITE_NODES
+                                  % ("nodes_%s.ic" % process)),
                 folder, "comp_" + process, FIGURES)
             failures = gate.windows_fail(results[process], process)
             if failures:
@@ -38,9 +41,11 @@ def main():
         held = results["tt"]["vset"]
         for process in corners.PROCESSES:
             header = corners.variant(base, process) + CONDITIONS
+            nodeset = channel_deck.nodes_written(folder, "nodes_%s.ic" % process,
+                                                 "nodeset_%s.inc" % process)
             results[process]["held"] = spice.run(
                 channel_deck.deck(header, netlist, channel_deck.BANDWIDTH,
-                                  top_text=channel_deck.held_top(held)),
+                                  top_text=channel_deck.held_top(held), nodeset=nodeset),
                 folder, "held_" + process, FIGURES)["bw_mhz"]
     except (OSError, KeyError, ValueError, spice.SpiceError) as error:
         print("spread: %s" % error, file=sys.stderr)

@@ -19,8 +19,8 @@ spread can be told from the references'. Every run at the test supply must
 show the same reference voltages, which shows that they carry the same
 mismatch draw.
 
-Each ngspice run of the extracted channel spends most of its time reading
-the netlist, so the two readings in reset share one run.
+The two readings at the reset code share one run, and the ac runs start
+from every node of its first operating point (design notes 1.42).
 """
 
 import os
@@ -50,6 +50,12 @@ RELEASE = 1e-6
 EDGE = 2e-6
 READ_TRIMMED = 14e-6
 STEP = "20n"
+
+# The solution at the reset code and the test supply starts the ac runs'
+# operating points; the co-simulated transient starts from code 0 and is
+# slower from it.
+NODES_WRITTEN = "nodes_code16.ic"
+NODESET = "nodeset_code16.inc"
 
 # a rail still moving by more than this over the last 2 us before the
 # trimmed reading has not settled (V)
@@ -117,9 +123,11 @@ def main():
         # readings at the reset code at the test supply, then at the second
         both = spice.run(channel_deck.deck(header, netlist, "", bits(start),
                                            extra=OTHER_BLOCKS,
-                                           analysis="op\n%s\nalter vsupply dc=%g\nop"
-                                           % (readings_at("test_"), second_supply(supply))),
+                                           analysis="op\n%s\n%s\nalter vsupply dc=%g\nop"
+                                           % (channel_deck.WRITE_NODES % NODES_WRITTEN,
+                                              readings_at("test_"), second_supply(supply))),
                          folder, "readings", tuple("test_" + name for name in FIGURES) + FIGURES)
+        nodeset = channel_deck.nodes_written(folder, NODES_WRITTEN, NODESET)
         before = {name: both["test_" + name] for name in FIGURES}
         other = {name: both[name] for name in FIGURES}
         for run, figures in (("second supply", other), ("test supply", before)):
@@ -146,11 +154,11 @@ def main():
                                    % (drift * 1e3, SETTLE_WINDOW * 1e6))
         applied = applied_code(after, supply)
         response = spice.run(channel_deck.deck(header, netlist, channel_deck.BANDWIDTH,
-                                               bits(applied), extra=OTHER_BLOCKS),
+                                               bits(applied), extra=OTHER_BLOCKS, nodeset=nodeset),
                              folder, "bandwidth", FIGURES + BANDWIDTH)
         held = spice.run(channel_deck.deck(header, netlist, channel_deck.BANDWIDTH, bits(applied),
                                            top_text=channel_deck.held_top(law.v0 / RAIL_PER_VSET),
-                                           extra=OTHER_BLOCKS),
+                                           extra=OTHER_BLOCKS, nodeset=nodeset),
                          folder, "held", FIGURES + BANDWIDTH)
         for run, figures in (("posttrim", after), ("bandwidth", response), ("held", held)):
             for name in ("vrefn", "vsgp"):

@@ -541,8 +541,25 @@ devices (700 nfet_01v8_lvt instances 8 s, 1400 instances 28 s), so decks run by
 hand are given ``SPICE_USERINIT_DIR`` pointing at a run's ``spice/``
 folder. The time of a run is then its analyses: an operating point of the
 whole channel takes about 7 s (ngspice falls back to dynamic gmin
-stepping), an ac sweep of 185 points about 7 s, and the transients the rest.
-Five benches were shortened; every figure below is from the extracted cells.
+stepping), and every ac analysis computes its own operating point again
+before its sweep, so a deck of op and ac pays for two. The transients take
+the rest. Six benches were shortened; every figure below is from the
+extracted cells.
+
+- Operating points handed on: a run that starts from every node of an
+  earlier operating point of the same sample and netlist (ngspice's
+  ``wrnodev``, read back as .nodeset lines by
+  ``benches.channel_deck.nodes_written``) converges without gmin stepping
+  in about 1 s. Nodesets of only the top-level nodes, or of the references,
+  the regulator and core, or the summer alone, still took gmin stepping and
+  were no faster. The trim bench's ac runs start from the readings run's
+  first operating point, the spread bench's held runs from the compensated
+  run at the same process, and the model bench's three sweeps from its
+  transistor run. The trimmed bandwidth of sample 1 moved from 417.45 to
+  417.44 MHz, and the model's figures at tt by at most 1e-4 of their
+  values (bw_model 412.494 to 412.491 MHz). The co-simulated transient
+  starts from code 0, and was slower from the code-16 nodes (28.6 s
+  against 24.2 s), so it keeps the references' nodesets.
 
 - channel: the largest time step went from 20 to 50 ps, two steps on each
   100 ps edge. At tt the eye is 99.511 mV against 99.515 mV, the overshoots
@@ -557,7 +574,8 @@ Five benches were shortened; every figure below is from the extracted cells.
   refused. A sample is four runs instead of five, with one 14 us transient
   instead of two. Over the 30 samples at tt (``signoff sim
   signoff/gwalt.toml trim --corner tt``, eight at a time) the CPU time fell
-  from 57.3 to 44.3 minutes. The error after trim is unchanged at -10.21
+  from 57.3 to 44.3 minutes, and to 29.7 minutes with the handed-on
+  operating points. The error after trim is unchanged at -10.21
   to +10.38 mV (3 sigma). The error before trim moved by +0.12 mV, to
   -21.97 to +24.98 mV, because the former transient read it 12 us after
   the register's reset, about 0.1 mV short of settled.
