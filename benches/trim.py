@@ -50,6 +50,8 @@ RELEASE = 1e-6
 EDGE = 2e-6
 READ_TRIMMED = 14e-6
 STEP = "20n"
+# steps of at most 250 ns, as in benches/trimstep.py
+MAX_STEP = "250n"
 
 # The solution at the reset code and the test supply starts the ac runs'
 # operating points; the co-simulated transient starts from code 0 and is
@@ -140,7 +142,8 @@ def main():
         in_reset = tuple("reset_" + name for name in REGISTER)
         after = spice.run(channel_deck.deck(header, netlist, trimmed_readout(),
                                             bits(code), extra=OTHER_BLOCKS, register="cosim",
-                                            analysis="tran %s %g" % (STEP, READ_TRIMMED),
+                                            analysis="tran %s %g 0 %s"
+                                            % (STEP, READ_TRIMMED, MAX_STEP),
                                             harness_params="release=%g edge=%g" % (RELEASE, EDGE),
                                             read_at=READ_TRIMMED),
                           folder, "posttrim", FIGURES + REGISTER + in_reset + ("rail_early",))

@@ -37,6 +37,10 @@ READ_AHEAD = 0.1e-6
 CLOCK_HIGH = 0.5e-6
 EDGE = 2e-9
 STEP = "20n"
+# ngspice caps its time step at STEP unless told otherwise. The rail settles
+# with a time constant near 1.8 us, and steps of at most 250 ns give the
+# same readings to 2 uV in a third of the time (design notes 1.42).
+MAX_STEP = "250n"
 
 # A rail still moving by more than this over the last SETTLE_WINDOW before a
 # reading has not settled (fraction of an LSB).
@@ -174,7 +178,7 @@ def main():
         control, names = rail_readout(plan)
         end = plan[-1]["read"] + READ_AHEAD
         deck = channel_deck.deck(header, netlist, control, register="cosim",
-                                 analysis="tran %s %g" % (STEP, end),
+                                 analysis="tran %s %g 0 %s" % (STEP, end, MAX_STEP),
                                  harness_text=harness_with_tester(dvdd, plan),
                                  read_at=RESET_READ)
         figures = spice.run(deck, folder, "trimstep", channel_deck.FIGURE_NAMES + tuple(names))

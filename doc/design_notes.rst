@@ -574,8 +574,8 @@ extracted cells.
   refused. A sample is four runs instead of five, with one 14 us transient
   instead of two. Over the 30 samples at tt (``signoff sim
   signoff/gwalt.toml trim --corner tt``, eight at a time) the CPU time fell
-  from 57.3 to 44.3 minutes, and to 29.7 minutes with the handed-on
-  operating points. The error after trim is unchanged at -10.21
+  from 57.3 to 44.3 minutes, to 29.7 minutes with the handed-on operating
+  points, and to 27.0 minutes with the largest step below. The error after trim is unchanged at -10.21
   to +10.38 mV (3 sigma). The error before trim moved by +0.12 mV, to
   -21.97 to +24.98 mV, because the former transient read it 12 us after
   the register's reset, about 0.1 mV short of settled.
@@ -586,6 +586,14 @@ extracted cells.
   about 0.1 mV (0.02 LSB), and the settling check (0.05 LSB over the last
   2 us) is unchanged. The worst step miss is 0.070 LSB at ss (0.078
   before) and 0.105 LSB at sf (0.108 before). The sf run took 77 s.
+  ngspice caps its time step at the print step unless a largest step is
+  given, so ``tran 20n`` had held every step to 20 ns (4165 points at tt).
+  With steps of at most 250 ns the run has 736 points and takes 22.8 s
+  against 79.6 s, and every rail reading agrees to 2 uV (500 ns was slower,
+  27.8 s). The trim bench's trimmed transient takes the same largest step:
+  190 points against 816 and 18.1 s against 25.6 s for sample 1, with the
+  same readings, and the error after trim over the 30 samples moved from
+  -10.214 to -10.212 mV at its lower end.
 - refstart: the largest time step went from 50 to 100 ns. At tt without
   mismatch the later reference settles at 23.74, 23.23 and 23.77 us with
   steps of at most 25, 50 and 100 ns (25.93 us with 200 ns), so the
