@@ -126,12 +126,12 @@ characterisation corners combine them as listed in section 4.
      - 27 C
      - 70 C
    * - Photodiode capacitance at IN
-     - 
+     -
      - 200 fF
-     - 
+     -
    * - Load on each MON pin
-     - 
-     - 
+     -
+     -
      - 22 pF
 
 4 Electrical characteristics
@@ -246,8 +246,9 @@ the figures below (crossings bench, extracted).
 ----------------
 
 The spread bench runs the five process corners at 27 C and 1.8 V, with the
-rail made by the compensation and with vset held at its tt value
-(extracted).
+rail made by the compensation and with vset held at its tt value, with
+every analog leaf cell extracted (``signoff run signoff/gwalt.toml``, clean
+clone of commit 50ff9e0).
 
 .. list-table::
    :header-rows: 1
@@ -259,33 +260,33 @@ rail made by the compensation and with vset held at its tt value
      - Rail minus the law (mV)
      - Bandwidth, vset held (MHz)
    * - tt
-     - 415.6
-     - 1.3503
-     - +0.33
-     - 415.6
+     - 415.0
+     - 1.3495
+     - -0.41
+     - 415.0
    * - ss
-     - 413.6
-     - 1.4597
-     - -0.30
-     - 329.0
+     - 411.3
+     - 1.4565
+     - -1.01
+     - 328.3
    * - ff
-     - 410.4
-     - 1.2388
-     - +0.95
-     - 482.9
+     - 411.5
+     - 1.2403
+     - +0.19
+     - 482.4
    * - sf
-     - 418.8
-     - 1.4651
-     - -0.77
-     - 323.5
+     - 415.4
+     - 1.4606
+     - -1.44
+     - 322.7
    * - fs
-     - 413.9
-     - 1.2432
-     - +1.44
-     - 481.7
+     - 415.8
+     - 1.2460
+     - +0.65
+     - 481.2
 
-The ratio of the largest to the smallest bandwidth is 1.021 with
-compensation (limit 1.3, stretch 1.15) and 1.493 with vset held.
+The ratio of the largest to the smallest bandwidth is 1.011 with
+compensation (limit 1.3, stretch 1.15) and 1.495 with vset held.
 
 .. image:: img/bw_spread.png
    :alt: bandwidth at the five process corners, compensated and held
@@ -295,8 +296,10 @@ compensation (limit 1.3, stretch 1.15) and 1.493 with vset held.
 
 The trim bench runs the tester's sequence on each of 30 fixed-seed mismatch
 samples at tt, with gwalt_ctrl in co-simulation and AVDD fed through 2 ohm
-shared with 10 mA of other receiver blocks (extracted). The figures are the
-mean plus and minus 3 sigma, or the range where stated.
+shared with 10 mA of other receiver blocks, with every analog leaf cell
+extracted (``signoff run signoff/gwalt.toml``, clean clone of commit
+50ff9e0). The figures are the mean plus and minus 3 sigma, or the range
+where stated. The trim-step row runs at every corner.
 
 .. list-table::
    :header-rows: 1
@@ -307,40 +310,40 @@ mean plus and minus 3 sigma, or the range where stated.
      - Value
    * - Rail error after trim, 3 sigma (mV)
      - within 12
-     - -6.9 to +9.7
+     - -10.2 to +10.4
    * - Rail error before trim, 3 sigma (mV)
      - printed
-     - -29.5 to +28.3
+     - -22.0 to +25.0
    * - Trim codes chosen (range)
      -
-     - 13 to 20
+     - 13 to 18
    * - Codes to the nearer end of the range (least)
      - at least 1
-     - 11
+     - 13
    * - Trimmed bandwidth, sigma/mean
      - at most 0.02
-     - 0.0159 (6.67 MHz on 418.0 MHz)
+     - 0.0148 (6.14 MHz on 415.8 MHz)
    * - Bandwidth with vset held, sigma/mean
      -
-     - 0.0125 (5.18 MHz on 414.6 MHz)
+     - 0.0133 (5.53 MHz on 416.3 MHz)
    * - vrefn, sigma (mV)
      -
      - 5.69
    * - AVDD - vrefp, sigma (mV)
      -
-     - 6.17
+     - 5.40
    * - MON_REFN and MON_REFP against MON_AVDD (slopes)
      -
-     - 0.032 to 0.034, 1.010 to 1.011
+     - 0.032 to 0.034, 1.009 to 1.011
    * - OUT - REF offset, dark, before trim, 3 sigma (mV)
      - within 20
-     - -12.5 to +13.2
+     - -16.6 to +16.5
    * - AVDD drop at the macro in the trim bench (mV)
      - at least 5
      - 26.9 (25.2 at fs)
    * - Rail step miss through the register, codes 2, 6, 19 and 23 (LSB)
      - at most 0.5
-     - 0.073 (0.153 at sf)
+     - 0.030 (0.105 at sf)
 
 .. image:: img/bw_mismatch.png
    :alt: trimmed and held bandwidth over the 30 mismatch samples
@@ -355,8 +358,9 @@ the bandwidth about 4.7 MHz a code.
 4.4 Supply, stability and start-up
 ----------------------------------
 
-The table gives the remaining rows at each corner (extracted, and schematic
-for the reference bench).
+The table gives the remaining rows at each corner, with every analog leaf
+cell extracted (``signoff run signoff/gwalt.toml``, clean clone of commit
+50ff9e0).
 
 .. list-table::
    :header-rows: 1
@@ -372,45 +376,47 @@ for the reference bench).
    * - Regulator phase margin, TIA load (deg)
      - at least 50
      - 85.5
-     - 86.2
-     - 85.3
+     - 86.1
+     - 85.4
      - 88.0
-     - 85.3
+     - 85.2
    * - Summing amplifier phase margin, least of four loops (deg)
      - at least 50
-     - 87.9
-     - 89.8
-     - 85.3
-     - 87.5
-     - 88.3
+     - 79.9
+     - 82.4
+     - 77.4
+     - 80.6
+     - 79.1
    * - vrefn within 1% after a 10 us ramp (us)
      - at most 50
      - 17.0
      - 19.9
      - 16.1
      - 19.4
-     - 15.2
+     - 15.1
    * - AVDD - vrefp within 1% after a 10 us ramp (us)
      - at most 50
-     - 17.7
-     - 39.1
-     - 24.6
-     - 15.8
-     - 27.1
+     - 17.5
+     - 20.6
+     - 18.5
+     - 21.3
+     - 16.7
    * - Supply current, dark (mA)
      - at most 5.5
-     - 3.46
+     - 3.45
      -
      -
      -
      -
 
 Both references, alone with the stages that load them, settle within 1 mV
-at most 44.6 us after a 10 us ramp over 30 mismatch samples at tt
-(extracted gwalt_refn, limit 50 us). After a 20 mV step on the supply with a
-1 ns edge, neither reference rings for more than one cycle beyond 2 mV, at
-any corner (``make refstep``) or in any of the 30 samples. The table gives
-the peak excursion of each reading after the step (``make refstep``,
+at most 24.2 us after a 10 us ramp over 30 mismatch samples at tt
+(extracted, limit 50 us). After a 20 mV step on the supply with a 1 ns
+edge, vrefn rings for at most one cycle beyond 2 mV and AVDD - vrefp for
+1.5 cycles (one at fs), at every corner (``make refstep``) and in each of
+the 30 samples, where AVDD - vrefp rings 1.5 cycles in all 30. No row
+bounds the ringing. The table gives the peak excursion of each reading
+after the step (``make refstep`` on commit 50ff9e0, every analog leaf cell
 extracted).
 
 .. list-table::
@@ -426,22 +432,22 @@ extracted).
      - fs
    * - vrefn, peak after the step (mV)
      -
-     - 5.31
-     - 5.29
+     - 5.30
+     - 5.28
      - 5.31
      - 5.87
      - 4.65
    * - AVDD - vrefp, peak after the step (mV)
      -
-     - 4.40
-     - 4.56
-     - 4.27
-     - 4.33
-     - 4.41
+     - 6.06
+     - 6.17
+     - 5.98
+     - 6.03
+     - 6.05
 
 The supply bench drives the supply ahead of the 2 ohm with the channel dark
-and refers each transfer to the macro's own AVDD (``make supply``,
-extracted). The regulator's loop crosses unity near 0.35 MHz, so the rail
+and refers each transfer to the macro's own AVDD (``make supply`` on
+commit 50ff9e0, every analog leaf cell extracted). The regulator's loop crosses unity near 0.35 MHz, so the rail
 follows AVDD in this band, and OUT - REF rejects it through the replica.
 
 .. list-table::
@@ -457,32 +463,32 @@ follows AVDD in this band, and OUT - REF rejects it through the replica.
      - fs
    * - AVDD to rail, 1 MHz (dB)
      -
-     - -4.79
-     - -4.47
-     - -5.04
-     - -3.73
-     - -5.14
+     - -4.96
+     - -4.50
+     - -5.22
+     - -3.85
+     - -5.33
    * - AVDD to rail, 50 MHz (dB)
      -
      - -3.90
-     - -4.03
+     - -4.04
      - -3.92
-     - -3.62
+     - -3.65
      - -3.77
    * - AVDD to OUT - REF, 1 MHz (dB)
      -
-     - -39.40
-     - -36.76
-     - -42.31
-     - -37.51
-     - -40.59
+     - -39.58
+     - -36.81
+     - -42.52
+     - -37.65
+     - -40.79
    * - AVDD to OUT - REF, 50 MHz (dB)
      -
      - -15.24
-     - -14.83
+     - -14.84
      - -16.02
-     - -14.48
-     - -15.77
+     - -14.51
+     - -15.76
 
 .. image:: img/startup_tt.png
    :alt: vrefn, AVDD - vrefp and the rail during the 10 us supply ramp at tt

@@ -490,6 +490,15 @@ than 0.1 mV at every process corner, the cell draws 2.5 uA more, and
 ref_startup is 22.6 to 24.2 us (run ``signoff run signoff/gwalt.toml``,
 extracted).
 
+After a 20 mV step on the supply with a 1 ns edge, AVDD - vrefp now rings
+for 1.5 cycles beyond 2 mV at tt, ss, ff and sf and one at fs (``make
+refstep`` on commit 50ff9e0), and for 1.5 cycles in each of the 30 refstart
+samples, with a peak of 6.0 to 6.2 mV. Before gwalt_refp was drawn and
+given the follower, the datasheet recorded at most one cycle for both
+references; the two changes were not run apart, so which of them added
+the half cycle is not known. No row bounds the ringing, and the start-up
+rows hold.
+
 1.39 The tap's source resistance raised K on the drawn network
 --------------------------------------------------------------
 
@@ -529,7 +538,7 @@ passed in 4634 s on 8 cores, of which the specification's benches took
 past the 30 minutes that CI aims at. A second clean clone, of commit
 a9dea1b, passed in 3647 s (benches 2095 s, faults 1312 s). The planted faults that rerun refstart
 (30 samples) and trimstep (five transients) in series on one core set the
-faults' time, and shortening both is open.
+faults' time. Section 1.42 shortens both.
 
 1.42 Shorter runs for CI
 ------------------------
@@ -606,6 +615,16 @@ extracted cells.
   tt, vrefn ends at 0.350 V, settle_n_us reads 80 us and startup_p is
   still met at 16.8 us (``signoff sim signoff/gwalt.toml startup --corner
   tt`` in the copy).
+
+On a clean clone of commit 50ff9e0 beside ../shared, with an empty HOME,
+``bash .ci/run`` passed in 1026 s on 8 cores (3647 s before). The
+specification's benches of gwalt.toml took 725 s, in which the runs' own
+times add up to 5319 s (trim's 35 runs 1836 s, the channel's five 1029 s,
+refstart's 30 436 s), and its planted faults
+169 s: refn_no_kick 167 s, rf_split 158 s, ctrl_bit_reverse_trim 155 s and
+miller_drop 109 s, side by side. pytest took 43 s and gwalt_blocks.toml
+about 90 s. Every row's figure is the one recorded before these changes, or
+is given above where it moved.
 
 2 Recorded runs
 ===============

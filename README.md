@@ -140,10 +140,11 @@ and with vset held at half of V0, and the sigma of each reading (same run).
 
 The trim-step bench loads codes 2, 6, 19 and 23 through the co-simulated
 register and misses rail(16) + (code - 16) LSB by at most 0.11 LSB. After a
-20 mV step on the supply each reference rings for at most one cycle beyond
-2 mV (`make refstep`, every corner, and the 30 samples of refstart). The
-AVDD-to-rail transfer is -3.2 to -5.1 dB and the AVDD-to-(OUT - REF)
-transfer -36.8 to -42.3 dB at 1 MHz and -14.5 to -16.0 dB at 50 MHz over the
+20 mV step on the supply vrefn rings for at most one cycle beyond 2 mV and
+AVDD - vrefp for 1.5 cycles (`make refstep`, every corner, and the 30
+samples of refstart). The
+AVDD-to-rail transfer is -3.2 to -5.3 dB and the AVDD-to-(OUT - REF)
+transfer -36.8 to -42.5 dB at 1 MHz and -14.5 to -16.0 dB at 50 MHz over the
 five corners (`make supply`). doc/datasheet.rst gives the figures by corner
 and the main curves, and doc/design_notes.rst the recorded runs.
 
@@ -156,7 +157,8 @@ under $PDK_ROOT:
     make sim
 
 `.ci/run` installs what the project uses, runs `make test` and prints its own
-elapsed time. `make test` runs pytest, draws the six drawn cells
+elapsed time, about 17 minutes on 8 cores (doc/design_notes.rst, section
+1.42). `make test` runs pytest, draws the eight drawn cells
 (`make layout`, or one cell with `make layout-CELL`), compiles gwalt_ctrl for
 co-simulation (`make rtl`), runs `signoff run` on each configuration in
 signoff/, and prints signoff/pending. `make plots` redraws the datasheet's
