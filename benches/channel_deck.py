@@ -133,15 +133,22 @@ def deck(header, netlist, control, bits=(1, 0, 0, 0, 0), top_text=None, extra=""
         "set num_threads=1",
         analysis,
     ]
-    for name, expression in READINGS:
-        if read_at is None:
-            lines.append("let %s = %s" % (name, expression))
-        else:
+    if read_at is None:
+        lines.append(operating_readings())
+    else:
+        for name, expression in READINGS:
             lines.append("let wave_%s = %s" % (name, expression))
             lines.append("meas tran %s find wave_%s at=%g" % (name, name, read_at))
-    for name, _ in READINGS:
-        lines.append('echo "%s = $&%s"' % (name, name))
+        for name, _ in READINGS:
+            lines.append('echo "%s = $&%s"' % (name, name))
     lines += [control.rstrip(), ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def operating_readings(prefix=""):
+    """Control lines that print the readings of the last operating point, each name prefixed."""
+    lines = ["let %s%s = %s" % (prefix, name, expression) for name, expression in READINGS]
+    lines += ['echo "%s%s = $&%s%s"' % (prefix, name, prefix, name) for name, _ in READINGS]
     return "\n".join(lines)
 
 

@@ -12,7 +12,9 @@ gives a row with no value, never a passing one.
 A start-up bench names its settling figures and the reading each belongs to
 (--settle settle_n_us=vrefn). A reading outside its window at the end of the
 run has never settled, so its settling figure is printed as the run's length
-(--run-us), which fails its row, while every other figure is withheld.
+(--run-us), which fails its row. The settling figure of a reading inside its
+window is then printed as the deck measured it, and every other figure is
+withheld.
 """
 
 import argparse

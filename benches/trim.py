@@ -101,15 +101,6 @@ def trimmed_readout():
     return "\n".join([register_readout(READ_TRIMMED)] + lines)
 
 
-def readings_at(prefix):
-    """Control lines that print the channel's readings with a prefix, after an op."""
-    lines = []
-    for name, expression in channel_deck.READINGS:
-        lines.append("let %s%s = %s" % (prefix, name, expression))
-        lines.append('echo "%s%s = $&%s%s"' % (prefix, name, prefix, name))
-    return "\n".join(lines)
-
-
 def second_supply(supply):
     return supply - SUPPLY_STEP if supply > SUPPLY_MIDDLE - 1e-6 else supply + SUPPLY_STEP
 
@@ -127,7 +118,8 @@ def main():
                                            extra=OTHER_BLOCKS,
                                            analysis="op\n%s\n%s\nalter vsupply dc=%g\nop"
                                            % (channel_deck.WRITE_NODES % NODES_WRITTEN,
-                                              readings_at("test_"), second_supply(supply))),
+                                              channel_deck.operating_readings("test_"),
+                                              second_supply(supply))),
                          folder, "readings", tuple("test_" + name for name in FIGURES) + FIGURES)
         nodeset = channel_deck.nodes_written(folder, NODES_WRITTEN, NODESET)
         before = {name: both["test_" + name] for name in FIGURES}
