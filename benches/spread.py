@@ -1,7 +1,10 @@
 # ============================================================================
-# spread.py   bandwidth over process, compensated and held
+# spread.py   bandwidth over transistor process, compensated and held
 # ============================================================================
 """Bandwidth of the channel at tt, ss, ff, sf and fs, at 27 C and 1.8 V.
+
+Only the transistor process moves: each header is the tt header with its
+transistor corner replaced, so resistors and capacitors stay typical.
 
 Each corner runs twice: with the rail that the compensation makes, and with
 vset held at its tt value. The ratio of the largest to the smallest

@@ -23,7 +23,10 @@ rail target by the law
     vrail = V0 + Ntau (vrefn - vrefn_tt) + Ptau ((AVDD - vrefp) - vsgp_tt)
 
 and a regulator makes the rail. The TIA's bandwidth then holds within a few
-percent over the process corners, where a fixed rail spreads it by half.
+percent over the transistor process corners with typical resistors and
+capacitors, where a fixed rail spreads it by half. The resistor and capacitor
+corners are not compensated, and they move the bandwidth on their own
+(section 4.1).
 
 .. code-block:: text
 
@@ -245,10 +248,10 @@ the figures below (crossings bench, extracted).
 4.2 Compensation
 ----------------
 
-The spread bench runs the five process corners at 27 C and 1.8 V, with the
-rail made by the compensation and with vset held at its tt value, with
-every analog leaf cell extracted (``signoff run signoff/gwalt.toml``, clean
-clone of commit 50ff9e0).
+The spread bench runs the five transistor process corners at 27 C and 1.8 V
+with typical resistors and capacitors, with the rail made by the compensation
+and with vset held at its tt value, with every analog leaf cell extracted
+(``signoff run signoff/gwalt.toml``, clean clone of commit 50ff9e0).
 
 .. list-table::
    :header-rows: 1
@@ -286,10 +289,14 @@ clone of commit 50ff9e0).
      - 481.2
 
 The ratio of the largest to the smallest bandwidth is 1.011 with
-compensation (limit 1.3, stretch 1.15) and 1.495 with vset held.
+compensation (limit 1.3, stretch 1.15) and 1.495 with vset held. With the
+resistors and capacitors at their own corners the ratio exceeds 1.3, because
+the law follows the thresholds alone: ss at 1.7 V and 0 C gives 327.1 MHz with
+them high and 455.0 MHz with them low (section 4.1).
 
 .. image:: img/bw_spread.png
-   :alt: bandwidth at the five process corners, compensated and held
+   :alt: bandwidth at the five transistor process corners with typical
+         passives, compensated and held
 
 4.3 Trim and mismatch
 ---------------------
@@ -603,7 +610,7 @@ constrained in the flow (section 4.5).
 
 The production tester powers the part, holds RST_N low so that the code in
 force is 16, and reads MON_REFN, MON_REFP, MON_RAIL and MON_AVDD at two
-supplies at least 50 mV apart within 1.7 to 1.9 V, the test supply first.
+supplies 100 mV apart within 1.7 to 1.9 V, the test supply first.
 The procedure evaluates the law on the readings at the test supply, with
 vsgp = MON_AVDD - MON_REFP, and returns
 
@@ -621,7 +628,7 @@ stdout, and refuses the part in these cases:
 
 - a missing, non-numeric or non-finite reading, one row or more than two,
   or codes in force that differ between the rows,
-- MON_AVDD outside 1.6 to 2.0 V, or supplies less than 50 mV apart,
+- MON_AVDD outside 1.6 to 2.0 V, or MON_AVDD readings less than 50 mV apart,
 - MON_REFP whose slope against MON_AVDD lies outside 0.8 to 1.2, or MON_REFN
   whose slope exceeds 0.2 in magnitude, which is how swapped MON_REFN and
   MON_REFP are told apart (vrefp is referred to AVDD and vrefn is not),

@@ -224,6 +224,14 @@ items are listed in ``signoff/pending``.
        one configuration, and each fault redraws only its own cell.
      - CI's elapsed time, printed at the end of ``.ci/run``
      - covered
+   * - 24
+     - Documents claimed compensation over passive corners too, and a 50 mV
+       tester step that MON_AVDD undershoots, refusing good parts.
+     - serious
+     - Transistor corners with typical passives named; supplies 100 mV
+       apart.
+     - spread, crossings and trim benches
+     - covered
 
 2 Recorded runs
 ===============

@@ -9,7 +9,8 @@ amplifier turns them into a rail target by the law
 
 and a regulator makes the rail for a three-stage inverter TIA and its dark
 replica. The TIA's bandwidth follows VDD minus Vth, so a rail that moves with
-the thresholds holds the bandwidth across process.
+the thresholds holds the bandwidth across transistor process, with typical
+passives; the resistor and capacitor corners are not compensated.
 
 ```
  AVDD 1.7-1.9 V        VBG 1.20 V (receiver bandgap)     TRIM[4:0] -> gwalt_ctrl -> code[4:0]
@@ -39,7 +40,7 @@ transistors. Parts not built yet are listed in signoff/pending.
 | Midband transimpedance | 58.5 to 61.5 dBohm | 60.06 dBohm | 58.96 dBohm (ff) |
 | -3 dB bandwidth | at least 300 MHz | 415.0 MHz | 327.1 MHz (ss) |
 | TIA peaking | at most 1 dB | 0.25 dB | 0.72 dB (ff) |
-| Bandwidth max/min over process, compensated | at most 1.3 | 1.011 | |
+| Bandwidth max/min over transistor process, typical passives, compensated | at most 1.3 | 1.011 | |
 | Bandwidth max/min, rail held at tt | printed | 1.495 | |
 | Eye opening, PRBS7 at 622 Mb/s, 100 uA p-p | at least 60 mV | 99.5 mV | 86.5 mV (ff) |
 | OUT-REF offset, mean +- 3 sigma of 30 samples | within 20 mV | -16.6 to +16.5 mV | |
@@ -110,9 +111,10 @@ The buffers' 6.4 mV is their share of the rail-error budget
 The law was fitted by `make fit` on the extracted core and the schematic
 references (27 C, 1.8 V, typical passives): Ntau = 0.469, Ptau = 1.103,
 V0 = 1.35 V and K = 0.111, with K VBG = Ntau Vthn0_tt + Ptau |Vthp0|_tt - V0.
-The spread bench gives the bandwidth at the five process corners at 27 C and
-1.8 V, with the rail made by the compensation and with vset held at its tt
-value (same run as the first table).
+The spread bench gives the bandwidth over transistor process, typical
+passives, at the five transistor corners at 27 C and 1.8 V, with the rail
+made by the compensation and with vset held at its tt value (same run as the
+first table).
 
 | Process | Compensated bandwidth | Rail | Rail minus the law | Bandwidth, vset held |
 |---|---|---|---|---|
