@@ -289,10 +289,11 @@ and with vset held at its tt value, with every analog leaf cell extracted
      - 481.2
 
 The ratio of the largest to the smallest bandwidth is 1.011 with
-compensation (limit 1.3, stretch 1.15) and 1.495 with vset held. With the
-resistors and capacitors at their own corners the ratio exceeds 1.3, because
-the law follows the thresholds alone: ss at 1.7 V and 0 C gives 327.1 MHz with
-them high and 455.0 MHz with them low (section 4.1).
+compensation (limit 1.3, stretch 1.15) and 1.495 with vset held. The
+resistors and capacitors by themselves move the bandwidth by more than that
+limit, because the law follows only the thresholds: ss at 1.7 V and 0 C gives
+327.1 MHz with them high and 455.0 MHz with them low (section 4.1). No run
+here gives the ratio at 27 C and 1.8 V with them at their own corners.
 
 .. image:: img/bw_spread.png
    :alt: bandwidth at the five transistor process corners with typical

@@ -226,7 +226,7 @@ items are listed in ``signoff/pending``.
      - covered
    * - 24
      - Documents claimed compensation over passive corners too, and a 50 mV
-       tester step that MON_AVDD undershoots, refusing good parts.
+       tester step, which MON_AVDD can undershoot, refusing good parts.
      - serious
      - Transistor corners with typical passives named; supplies 100 mV
        apart.
